@@ -1,0 +1,14 @@
+Weytail supply rejection: AC on the supply, differential output
+.param code=4
+Vsupply supply 0 dc {vdd} ac 1
+Xbed near pad supply outp outn 0 testbed
+
+.control
+optran 0 0 0
+set wr_singlescale
+set wr_vecnames
+ac dec 40 500k 200meg
+let ratio = mag(v(xbed.vdd) / (v(outp) - v(outn)))
+wrdata psrr.dat ratio
+.endc
+.end

@@ -1,0 +1,27 @@
+* Constant-gm bias generator: a beta multiplier with an rppd degeneration, a start-up branch and one
+* 10 uA output a block, each sourced from a PMOS referred to vdd.
+.subckt bias ib_sig ib_dum ib_inta ib_intb ib_canc ib_rest vdd vss
+
+* CORE
+XMn1 vn vn vss vss sg13_lv_nmos w=4u l=2u                 ; unit, long for r_o and matching
+XMn2 vp vn ns vss sg13_lv_nmos w=16u l=2u                 ; K = 4, sets I = f(1/R^2)
+XRs ns vss vss rppd w=1u l=48u                            ; rppd so gm tracks the blocks' rppd loads
+XMp1 vn vp vdd vdd sg13_lv_pmos w=8u l=2u
+XMp2 vp vp vdd vdd sg13_lv_pmos w=8u l=2u                 ; diode on the K branch
+XCvp vdd vp cap_cmim w=10u l=10u                          ; holds vp to vdd at high frequency
+
+* START-UP
+* The pull-up is long and narrow so that its standing current stays under 1 uA. While vn is low the
+* kick device pulls vp down and the core starts; once vn rises the kick is switched off.
+XMs1 su vss vdd vdd sg13_lv_pmos w=0.5u l=20u
+XMs2 su vn vss vss sg13_lv_nmos w=2u l=0.5u
+XMs3 vp su vss vss sg13_lv_nmos w=1u l=1u
+
+* OUTPUTS
+XMo1 ib_sig vp vdd vdd sg13_lv_pmos w=8u l=2u
+XMo2 ib_dum vp vdd vdd sg13_lv_pmos w=8u l=2u
+XMo3 ib_inta vp vdd vdd sg13_lv_pmos w=8u l=2u
+XMo4 ib_intb vp vdd vdd sg13_lv_pmos w=8u l=2u
+XMo5 ib_canc vp vdd vdd sg13_lv_pmos w=8u l=2u
+XMo6 ib_rest vp vdd vdd sg13_lv_pmos w=8u l=2u
+.ends bias

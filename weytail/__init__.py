@@ -1,0 +1,1 @@
+"""Measurements, trim search and plots for the Weytail channel."""

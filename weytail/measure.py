@@ -1,0 +1,200 @@
+"""Pulse, residual, noise and small-signal figures from ngspice data."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+ELECTRON = 1.602176634e-19
+BASELINE_WINDOW = 10e-9
+RESIDUAL_DELAY = 100e-9
+TAIL_START = 20e-9
+TAIL_STOP = 300e-9
+
+
+class MeasurementError(ValueError):
+    """A record that cannot give the figure asked of it."""
+
+
+# RECORDS
+
+def read_table(path):
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasurementError(f"{path}: too few lines")
+    names = lines[0]
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise MeasurementError(f"{path}:{number}: {len(words)} columns, header has {len(names)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number in {' '.join(words)}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: holds nan or inf")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def column(table, name, path="record"):
+    if name not in table:
+        raise MeasurementError(f"{path}: no column {name} (has {', '.join(table)})")
+    return table[name]
+
+
+def _check_time(time):
+    if time.ndim != 1 or len(time) < 3 or np.any(np.diff(time) <= 0):
+        raise MeasurementError("time must rise strictly")
+
+
+# PULSE
+
+def baseline(time, value, start):
+    """Mean level over the window just before the hit."""
+    _check_time(time)
+    window = (time >= start - BASELINE_WINDOW) & (time < start)
+    if not np.any(window):
+        raise MeasurementError(f"no samples before the hit at {start:g} s")
+    return float(np.mean(value[window]))
+
+
+def peak(time, value, start):
+    """Signed extreme after the hit, as (time from the hit, height above the baseline).
+
+    The extreme of largest magnitude is taken, so a pulse of the wrong polarity gives a negative height.
+    The time is refined by a parabola through the three samples around the extreme.
+    """
+    base = baseline(time, value, start)
+    after = np.nonzero(time >= start)[0]
+    if len(after) < 3:
+        raise MeasurementError("record ends at the hit")
+    excursion = value[after] - base
+    index = after[int(np.argmax(np.abs(excursion)))]
+    if index in (after[0], len(time) - 1):
+        raise MeasurementError("extreme at the edge of the record")
+    left, middle, right = value[index - 1:index + 2] - base
+    t_left, t_middle, t_right = time[index - 1:index + 2]
+    denominator = (t_middle - t_left) * (t_middle - t_right) * (t_left - t_right)
+    a = (t_right * (middle - left) + t_middle * (left - right) + t_left * (right - middle)) / denominator
+    b = (t_right ** 2 * (left - middle) + t_middle ** 2 * (right - left) + t_left ** 2 * (middle - right)) / denominator
+    c = middle - a * t_middle ** 2 - b * t_middle
+    if a != 0:
+        vertex = -b / (2 * a)
+        if t_left <= vertex <= t_right:
+            return vertex - start, a * vertex ** 2 + b * vertex + c
+    return t_middle - start, middle
+
+
+def level_at(time, value, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasurementError(f"record does not reach {when:g} s")
+    return float(np.interp(when, time, value))
+
+
+def residual_pct(time, value, start, delay=RESIDUAL_DELAY):
+    """Level a fixed delay after the peak, less the baseline, in % of the peak height."""
+    base = baseline(time, value, start)
+    peak_time, height = peak(time, value, start)
+    if height == 0:
+        raise MeasurementError("no pulse")
+    return 100 * (level_at(time, value, start + peak_time + delay) - base) / height
+
+
+def tail_rms_pct(time, value, start, first=TAIL_START, last=TAIL_STOP):
+    """Rms of the output from first to last after the peak, less the baseline, in % of the peak height."""
+    base = baseline(time, value, start)
+    peak_time, height = peak(time, value, start)
+    if height == 0:
+        raise MeasurementError("no pulse")
+    begin, end = start + peak_time + first, start + peak_time + last
+    if end > time[-1]:
+        raise MeasurementError(f"record does not reach {end:g} s")
+    grid = np.linspace(begin, end, 2001)
+    relative = (np.interp(grid, time, value) - base) / height
+    return 100 * float(np.sqrt(np.mean(relative ** 2)))
+
+
+# TRIM
+
+def best_code(rms_by_code):
+    """The code with the least tail rms; a tie goes to the code nearer the untrimmed state 4."""
+    if not rms_by_code:
+        raise MeasurementError("no code was run")
+    for code, rms in rms_by_code.items():
+        if not 0 <= code <= 7:
+            raise MeasurementError(f"code {code} out of range")
+        if not math.isfinite(rms) or rms < 0:
+            raise MeasurementError(f"code {code}: rms {rms}")
+    return min(sorted(rms_by_code), key=lambda code: (rms_by_code[code], abs(code - 4)))
+
+
+# NOISE
+
+def enc_electrons(noise_rms, delta_peak, delta_charge):
+    """Output noise over the output peak per electron of a small delta charge."""
+    if noise_rms <= 0 or not math.isfinite(noise_rms):
+        raise MeasurementError(f"output noise {noise_rms}")
+    if delta_peak <= 0 or delta_charge <= 0:
+        raise MeasurementError("the delta pulse must be positive at the output")
+    return noise_rms / (delta_peak / (delta_charge / ELECTRON))
+
+
+def integrated_rms(frequency, density):
+    """Rms of a noise density in V/sqrt(Hz), integrated by the trapezoid rule."""
+    _check_time(frequency)
+    if np.any(density < 0):
+        raise MeasurementError("negative noise density")
+    return float(np.sqrt(np.trapezoid(density ** 2, frequency)))
+
+
+# SMALL SIGNAL
+
+def least_db(frequency, ratio, low, high):
+    """Least 20 log10 |ratio| between low and high."""
+    band = (frequency >= low) & (frequency <= high)
+    if not np.any(band):
+        raise MeasurementError(f"no points from {low:g} to {high:g} Hz")
+    return float(np.min(20 * np.log10(np.abs(ratio[band]))))
+
+
+def phase_margin_deg(frequency, loop_gain):
+    """Phase margin of a loop gain T (negative feedback, T = -return ratio) at its first unity crossing."""
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasurementError("loop gain below one at the lowest frequency")
+    crossing = np.nonzero(magnitude < 1)[0]
+    if len(crossing) == 0:
+        raise MeasurementError("loop gain never falls below one")
+    index = crossing[0]
+    phase = np.unwrap(np.angle(loop_gain))
+    phase = phase - 2 * math.pi * round(phase[0] / (2 * math.pi))
+    if abs(phase[0]) > math.pi / 2:
+        raise MeasurementError("loop gain is not positive at the lowest frequency")
+    fraction = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
+    at_crossing = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
+    return float(180 + math.degrees(at_crossing))
+
+
+# START-UP
+
+def settling_time(time, level, target, tolerance=0.02, floor=10e-3):
+    """Time after which a level stays within tolerance of its working target, and whether it settled.
+
+    The target is the working operating point's level. A record that has not settled by its end, or whose
+    target is under floor (no working point at all), gives its end time, a lower bound, with settled False.
+    """
+    _check_time(time)
+    if not target >= floor:
+        return float(time[-1]), False
+    outside = np.nonzero(np.abs(level - target) > tolerance * target)[0]
+    if len(outside) == 0:
+        return float(time[0]), True
+    last = outside[-1]
+    if last == len(time) - 1:
+        return float(time[-1]), False
+    return float(time[last + 1]), True

@@ -1,0 +1,137 @@
+"""Figures of the channel benches, from what each deck wrote in its run folder.
+
+    python3 -m weytail.post BENCH [options]
+
+Reads $SIGNOFF_DIR (or --dir) and prints 'name = value' lines. Any missing or unreadable record exits non-zero.
+"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def quantity(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise argparse.ArgumentTypeError(f"not a quantity: {text}")
+    return float(match[1]) * SUFFIX[match[2]]
+
+
+def table(folder, name):
+    return measure.read_table(Path(folder) / name)
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# BENCHES
+
+def pulse(args):
+    record = table(args.dir, "pulse.dat")
+    time, vout = record["time"], measure.column(record, "vout")
+    peak_time, height = measure.peak(time, vout, args.start)
+    show("peak_mv", 1e3 * height)
+    show("peak_ns", 1e9 * peak_time)
+    show("gain_mv_fc", 1e3 * height / (args.charge * 1e15))
+    show("residual_pct", measure.residual_pct(time, vout, args.start))
+
+
+def residual(args):
+    figures = {}
+    for charge in ("2", "60"):
+        record = table(args.dir, f"residual_{charge}.dat")
+        vcanc = measure.column(record, "vcanc")
+        figures[charge] = measure.residual_pct(record["time"], vcanc, args.start)
+        show(f"r{charge}_pct", figures[charge])
+    show("spread_pct", abs(figures["60"] - figures["2"]))
+
+
+def noise(args):
+    spectrum = table(args.dir, "noise.dat")
+    frequency = spectrum["frequency"]
+    density = measure.column(spectrum, "onoise_spectrum")
+    band = (frequency >= 10e3) & (frequency <= 10e9)
+    rms = measure.integrated_rms(frequency[band], density[band])
+    record = table(args.dir, "delta.dat")
+    _, height = measure.peak(record["time"], measure.column(record, "vout"), args.start)
+    show("noise_uv", 1e6 * rms)
+    show("delta_peak_uv", 1e6 * height)
+    show("enc_e", measure.enc_electrons(rms, height, args.charge))
+
+
+def zin(args):
+    record = table(args.dir, "zin.dat")
+    frequency, magnitude = record["frequency"], measure.column(record, "zmag")
+    band = (frequency >= 2e6 * (1 - 1e-9)) & (frequency <= 100e6 * (1 + 1e-9))
+    if np.count_nonzero(band) < 10:
+        raise measure.MeasurementError("too few points from 2 to 100 MHz")
+    show("min_ohm", float(np.min(magnitude[band])))
+    show("max_ohm", float(np.max(magnitude[band])))
+
+
+def psrr(args):
+    record = table(args.dir, "psrr.dat")
+    frequency = record["frequency"]
+    ratio = measure.column(record, "ratio")
+    show("min_db", measure.least_db(frequency, ratio, 1e6 * (1 - 1e-9), 100e6 * (1 + 1e-9)))
+
+
+def power(args):
+    record = table(args.dir, "power.dat")
+    time, watts = record["time"], measure.column(record, "pvdd")
+    window = time >= args.settle
+    if np.count_nonzero(window) < 10:
+        raise measure.MeasurementError("record too short after settling")
+    average = np.trapezoid(watts[window], time[window]) / (time[window][-1] - time[window][0])
+    show("total_mw", 1e3 * average)
+
+
+def startup(args):
+    worst = 0.0
+    for name in args.records:
+        record = table(args.dir, name)
+        after = record["time"] >= measure.column(record, "ramp_end")[0]
+        settle, settled = measure.settling_time(record["time"][after], measure.column(record, "level")[after],
+                                                measure.column(record, "target")[0], args.tolerance, args.floor)
+        settle -= record["time"][after][0]
+        if not settled:
+            print(f"weytail.post startup: {name} has not settled by its end; its figure is that bound", file=sys.stderr)
+        show(f"settle_{Path(name).stem}_us", 1e6 * settle)
+        worst = max(worst, settle)
+    show("settle_us", 1e6 * worst)
+
+
+BENCHES = {"pulse": pulse, "residual": residual, "noise": noise, "zin": zin, "psrr": psrr, "power": power,
+           "startup": startup}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="weytail.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--start", type=quantity, default=20e-9, help="hit start")
+    parser.add_argument("--charge", type=quantity, default=25e-15, help="hit charge")
+    parser.add_argument("--settle", type=quantity, default=200e-9, help="power: start of the averaging window")
+    parser.add_argument("--records", nargs="+", default=["startup_fast.dat", "startup_slow.dat"])
+    parser.add_argument("--tolerance", type=float, default=0.02)
+    parser.add_argument("--floor", type=quantity, default=10e-3, help="startup: least working level across the core resistor")
+    args = parser.parse_args(argv)
+    try:
+        BENCHES[args.bench](args)
+    except measure.MeasurementError as error:
+        print(f"weytail.post {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

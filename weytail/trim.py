@@ -1,0 +1,99 @@
+"""Trim search: the channel at 25 fC for each canceller code, the code with the least tail rms at the
+canceller output, and the channel output's residual and peaking time at that code.
+
+    python3 -m weytail.trim [--codes 0 1 ... 7]
+
+Run by signoff as a command bench: the deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST and runs in
+$SIGNOFF_DIR. Prints 'name = value' lines; exits non-zero when a simulation or a record fails.
+"""
+
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from . import measure
+
+HIT_START = 20e-9
+CHARGE = "25f"
+
+DECK = """Weytail trim search at {charge}
+.include {header}
+.include {netlist}
+.param code=4
+Vsupply supply 0 {{vdd}}
+Xhit near 0 straw_hit q={charge} t0={start}
+Xbed near pad supply outp outn 0 testbed
+
+.options method=gear reltol=1e-4
+.control
+optran 0 0 0
+set wr_singlescale
+set wr_vecnames
+foreach code {codes}
+  alterparam code = $code
+  reset
+  save v(outp) v(outn) v(xbed.xchan.canc_p) v(xbed.xchan.canc_n)
+  tran 20p 420n 0 50p
+  let vcanc = v(xbed.xchan.canc_p) - v(xbed.xchan.canc_n)
+  let vout = v(outp) - v(outn)
+  wrdata trim_{{$code}}.dat vcanc vout
+end
+.endc
+.end
+"""
+
+
+def search(folder, codes, start=HIT_START):
+    """Tail rms for each code, the chosen code, and the channel figures at it."""
+    rms = {}
+    for code in codes:
+        record = measure.read_table(Path(folder) / f"trim_{code}.dat")
+        rms[code] = measure.tail_rms_pct(record["time"], measure.column(record, "vcanc"), start)
+    chosen = measure.best_code(rms)
+    record = measure.read_table(Path(folder) / f"trim_{chosen}.dat")
+    vout = measure.column(record, "vout")
+    peak_time, _ = measure.peak(record["time"], vout, start)
+    residual = abs(measure.residual_pct(record["time"], vout, start))
+    return rms, chosen, residual, peak_time
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="weytail.trim")
+    parser.add_argument("--codes", type=int, nargs="+", default=list(range(8)))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    args = parser.parse_args(argv)
+    if not args.header or not args.netlist:
+        print("weytail.trim: needs SIGNOFF_HEADER and SIGNOFF_NETLIST (or --header, --netlist)", file=sys.stderr)
+        return 2
+    folder = Path(args.dir)
+    deck = folder / "trim.sp"
+    deck.write_text(DECK.format(charge=CHARGE, start=f"{HIT_START * 1e9:g}n", header=Path(args.header).resolve(),
+                                netlist=Path(args.netlist).resolve(), codes=" ".join(map(str, args.codes))))
+    with open(folder / "trim.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "trim.log").read_text()
+    failed = [line for line in text.splitlines()
+              if line.lower().startswith(("error", "fatal")) or "too small" in line or "singular" in line.lower()]
+    if done.returncode != 0 or failed:
+        print(f"weytail.trim: ngspice failed (exit {done.returncode}): {failed[:3]}; see {folder / 'trim.log'}",
+              file=sys.stderr)
+        return 1
+    try:
+        rms, chosen, residual, peak_time = search(folder, args.codes)
+    except measure.MeasurementError as error:
+        print(f"weytail.trim: {error}", file=sys.stderr)
+        return 1
+    for code, value in sorted(rms.items()):
+        print(f"rms_code{code}_pct = {value:.6g}")
+    print(f"code = {chosen}")
+    print(f"residual_pct = {residual:.6g}")
+    print(f"peak_ns = {1e9 * peak_time:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
