@@ -19,7 +19,10 @@ class MeasurementError(ValueError):
 # RECORDS
 
 def read_table(path):
-    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    """Columns of an ngspice wrdata file written with wr_vecnames and wr_singlescale.
+
+    A complex vector is written as two columns of the same name and is read back as one complex column.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
@@ -38,8 +41,17 @@ def read_table(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: holds nan or inf")
-    return {name: data[:, column] for column, name in enumerate(names)}
-
+    table = {}
+    column_index = 0
+    while column_index < len(names):
+        name = names[column_index]
+        if column_index + 1 < len(names) and names[column_index + 1] == name:
+            table[name] = data[:, column_index] + 1j * data[:, column_index + 1]  # complex: real, imaginary
+            column_index += 2
+        else:
+            table[name] = data[:, column_index]
+            column_index += 1
+    return table
 
 def column(table, name, path="record"):
     if name not in table:
