@@ -4,7 +4,7 @@ Vsupply supply 0 dc {vdd} ac 1
 Xbed near pad supply outp outn 0 testbed
 
 .control
-optran 0 0 0
+optran 1 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames
 ac dec 40 500k 200meg

@@ -6,7 +6,7 @@ Xbed near pad supply outp outn 0 testbed
 
 .options method=gear reltol=1e-4
 .control
-optran 0 0 0
+optran 1 1 1 0 1n 0
 save v(outp) v(outn)
 tran 20p 400n 0 50p
 let vout = v(outp) - v(outn)

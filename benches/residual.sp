@@ -8,7 +8,7 @@ Xbed near pad supply outp outn 0 testbed
 * microvolts at the limit.
 .options method=gear reltol=1e-6 vntol=1e-9 abstol=1e-15
 .control
-optran 0 0 0
+optran 1 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames
 save v(xbed.xchan.canc_p) v(xbed.xchan.canc_n)

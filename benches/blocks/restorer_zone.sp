@@ -1,0 +1,39 @@
+restorer zone: transconductor output current against outp - outn
+.options method=gear reltol=1e-4
+
+* SUPPLY, BIAS, INPUT
+Vdd vdd 0 {vdd}
+Iib vdd ib 10u
+Vcm cmi 0 0.33
+Vdp ips cmi dc 0
+Edn ins cmi ips cmi -1
+Rsp ips inp 5k
+Rsn ins inn 5k
+
+* BLOCK AND LOAD
+XR inp inn outp outn ib vdd 0 restorer
+XL outp outn 0 output_load
+
+* The integrator node is held at the baseline reference, so the source current is the
+* transconductor output and the loop is open at DC.
+Vhold xr.ci xr.vr 0
+
+.control
+optran 0 0 0
+dc vdp -0.06 0.06 0.0002
+let x = v(outp) - v(outn)
+let iout = i(vhold)
+let imax = vecmax(iout)
+let imin = vecmin(iout)
+let imid = (imax + imin)/2
+let ihalf = (imax - imin)/2
+let ir = (iout - imid)/ihalf
+meas dc x_hi find x when ir=0.9
+meas dc x_lo find x when ir=-0.9
+meas dc x_0 find x when ir=0
+let zone_mv = 1000*(x_hi - x_lo)/2
+let zone_offset_mv = 1000*x_0
+let i_limit_ua = 1e6*ihalf
+print zone_mv zone_offset_mv i_limit_ua
+.endc
+.end
