@@ -88,15 +88,16 @@ XCLN outn vss cap_cmim w=16.8u l=16.8u
 * CMFB
 XRSP outp cm vss rppd w=1u l=150u
 XRSN outn cm vss rppd w=1u l=150u
-Vprobe_cmfb cm cmg 0 ac 0
+Vprobe_cmfb cm cmx 0 ac 0
 Iprobe_cmfb cm vss 0 ac 0
 XMCT ctail pb vdd vdd sg13_lv_pmos w=24u l=1u ng=2
-XMCC dc cmg ctail ctail sg13_lv_pmos w=24u l=0.5u ng=2
+XMCC dc cmx ctail ctail sg13_lv_pmos w=24u l=0.5u ng=2
 XMCR dr vref ctail ctail sg13_lv_pmos w=24u l=0.5u ng=2
 XMDC dc dc vss vss sg13_lv_nmos w=4u l=0.5u
 XMDR dr dr vss vss sg13_lv_nmos w=4u l=0.5u
 XMDM pc dc vss vss sg13_lv_nmos w=4u l=0.5u
 XMPC pc pc vdd vdd sg13_lv_pmos w=6u l=0.3u
+XCPC pc vdd cap_cmim w=50u l=50u                  ; dominant pole of the CMFB loop
 XMRF vref pb vdd vdd sg13_lv_pmos w=10u l=1u
 XRRF vref vss vss rppd w=1u l=96u
 XCRF vref vss cap_cmim w=10u l=10u

@@ -13,6 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import loops as loop_gain
 from . import measure
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -110,8 +111,32 @@ def startup(args):
     show("settle_us", 1e6 * worst)
 
 
+# Each loop: record stem, whether the probe source's plus terminal faces the drive side, and whether the
+# current probe sits on the loop input side. Every current probe runs from its node to vss.
+LOOPS = {
+    "preamp": [("loop_preamp", False, True)],
+    "cmfb": [("loop_cmfb_xinta", True, False), ("loop_cmfb_xintb", True, False), ("loop_cmfb_xcanc", True, False)],
+    "blr": [("loop_blr", True, False)],
+}
+
+
+def loops(args):
+    for kind, probes in LOOPS.items():
+        margins = []
+        for stem, drive_is_plus, inject_at_input in probes:
+            voltages = table(args.dir, f"{stem}_v.dat")
+            currents = table(args.dir, f"{stem}_i.dat")
+            gain = loop_gain.tian(measure.column(voltages, "vdrive"), measure.column(voltages, "vinput"),
+                                  measure.column(currents, "iprobe"), -1, drive_is_plus, inject_at_input)
+            margin = measure.phase_margin_deg(voltages["frequency"].real, gain)
+            if len(probes) > 1:
+                show(f"{stem.removeprefix('loop_')}_pm_deg", margin)
+            margins.append(margin)
+        show(f"{kind}_pm_deg", min(margins))
+
+
 BENCHES = {"pulse": pulse, "residual": residual, "noise": noise, "zin": zin, "psrr": psrr, "power": power,
-           "startup": startup}
+           "startup": startup, "loops": loops}
 
 
 def main(argv=None):

@@ -28,7 +28,7 @@ Xbed near pad supply outp outn 0 testbed
 
 .options method=gear reltol=1e-4
 .control
-optran 0 0 0
+optran 1 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames
 foreach code {codes}

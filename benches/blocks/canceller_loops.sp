@@ -28,7 +28,7 @@ alter @i.xc.iprobe_cmfb[acmag]=1
 ac dec 20 10k 10g
 let tv = -ac1.v(xc.cm)/ac1.v(xc.cmg)
 let ix = ac2.i(v.xc.vprobe_cmfb)
-let ti = (1 + ix)/ix
+let ti = -(1 + ix)/ix
 let loop = (tv*ti - 1)/(tv + ti + 2)
 let loop_mag = abs(loop)
 let loop_phase = 180/pi*cph(loop)

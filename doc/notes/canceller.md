@@ -53,13 +53,14 @@ AC at code 4 (canceller_ac):
 
 The 1% match is held at typ from the input (0.68%) and at the network node, and missed by 0.11% from the follower outputs to the output, where the pair is not exactly single-pole.
 
-CMFB loop (canceller_loops, code 4):
+CMFB loop, from the channel's loops bench (Tian's method) with the 3.75 pF pole capacitor on pc, code 4:
 
-| Corner | DC loop gain | Crossover | Phase margin |
-|---|---|---|---|
-| typ | 3.32 | 60.8 MHz | 104.9 deg |
-| slow | 3.40 | 56.2 MHz | 109.6 deg |
-| fast | 3.14 | 64.1 MHz | 104.5 deg |
+| Corner | Phase margin |
+|---|---|
+| typ | 72.2 deg |
+| slow | 80.5 deg |
+| fast | 65.6 deg |
+| ff, 85 C, 1.08 V | 75.2 deg |
 
 ## DC table
 
@@ -82,3 +83,4 @@ At ffhot_low the next smallest are the CMFB diode XMDC (0.101 V) and the pair XM
 - The pair input capacitance raised the pole by 0.8 to 1.3%. Fix: cross-coupled cmim neutralisation. A 4 um square over-corrected (pole -1.5% at slow), so 3.35 um squares are used.
 - With its bulk tied to the tail the pair kept 0.025 V of margin at ffhot_low. Fix: bulk to vdd, which raises the tail by the body effect.
 - The CMFB tail had 0.003 V of margin at slow. Fix: CMFB input pair in its own well, longer devices.
+- The first CMFB read 105 deg of phase margin at block level, but the block deck had the sign of the current-injection ratio wrong. The channel's loops bench, whose formula is tested against a loop of known gain, read 36.6 deg at typ. Fix: 3.75 pF of cap_cmim from pc to vdd makes the mirror node the loop's dominant pole, and the block deck's formula is corrected.
