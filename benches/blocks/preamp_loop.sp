@@ -5,10 +5,10 @@ Iib vdd ib 10u
 Xl lad 0 straw_ladder
 Cc lad in 4.7n
 Xp in out ib vdd 0 preamp
-Cl out 0 80f
+Cl out 0 320f
 .control
-* ngspice-45 rejects the three-word optran, and a zero step keeps the transient operating point off
-optran 1 1 1 0 0 0
+* ngspice-45 needs all six optran words; a failed operating point then stops the run
+optran 1 1 1 0 1n 0
 alter v.xp.vprobe_fb acmag=1
 alter i.xp.iprobe_fb acmag=0
 ac dec 50 100k 10g

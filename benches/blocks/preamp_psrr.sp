@@ -6,18 +6,18 @@ Iibd vdd ibd 10u
 Xls lads 0 straw_ladder
 Cs lads ins 4.7n
 Xs ins outs ibs vdd 0 preamp
-Cls outs 0 80f
+Cls outs 0 320f
 Xld ladd 0 straw_ladder
 Cd ladd ind 4.7n
 Xd ind outd ibd vdd 0 preamp
-Cld outd 0 80f
+Cld outd 0 320f
 
 * AC short on the signal half drain to read the admittance from vdd
 Vy xs.d ny 0
 Cy ny 0 1
 .control
-* ngspice-45 rejects the three-word optran, and a zero step keeps the transient operating point off
-optran 1 1 1 0 0 0
+* ngspice-45 needs all six optran words; a failed operating point then stops the run
+optran 1 1 1 0 1n 0
 * the AC short holds no DC, so the operating point is untouched
 alter cy c=1e-30
 alter @n.xd.xm1.nsg13_lv_nmos[mult]=1.04

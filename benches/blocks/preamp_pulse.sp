@@ -7,14 +7,14 @@ Xls lads 0 straw_ladder
 Xhit lads 0 straw_hit q=25f t0=20n
 Cs lads ins 4.7n
 Xs ins outs ibs vdd 0 preamp
-Cls outs 0 80f
+Cls outs 0 320f
 Xld ladd 0 straw_ladder
 Cd ladd ind 4.7n
 Xd ind outd ibd vdd 0 preamp
-Cld outd 0 80f
+Cld outd 0 320f
 .control
-* ngspice-45 rejects the three-word optran, and a zero step keeps the transient operating point off
-optran 1 1 1 0 0 0
+* ngspice-45 needs all six optran words; a failed operating point then stops the run
+optran 1 1 1 0 1n 0
 save outs outd
 tran 20p 200n
 let diff = v(outs) - v(outd)

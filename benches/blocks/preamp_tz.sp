@@ -7,10 +7,10 @@ Cc lad pin 4.7n
 Iin pin 0 dc 0 ac 1
 Vsense pin in 0
 Xp in out ib vdd 0 preamp
-Cl out 0 80f
+Cl out 0 320f
 .control
-* ngspice-45 rejects the three-word optran, and a zero step keeps the transient operating point off
-optran 1 1 1 0 0 0
+* ngspice-45 needs all six optran words; a failed operating point then stops the run
+optran 1 1 1 0 1n 0
 ac dec 100 100k 1g
 * current drawn out of the pin, so out rises for a positive figure
 let tz = real(v(out)/(-i(vsense)))

@@ -7,10 +7,10 @@ Cc lad pin 4.7n
 Iin 0 pin dc 0 ac 1
 Vsense pin in 0
 Xp in out ib vdd 0 preamp
-Cl out 0 80f
+Cl out 0 320f
 .control
-* ngspice-45 rejects the three-word optran, and a zero step keeps the transient operating point off
-optran 1 1 1 0 0 0
+* ngspice-45 needs all six optran words; a failed operating point then stops the run
+optran 1 1 1 0 1n 0
 ac dec 50 1meg 1g
 let zin = mag(v(in)/i(vsense))
 meas ac zin_min min zin from=2meg to=100meg
