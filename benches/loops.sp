@@ -1,4 +1,6 @@
 Weytail loop gains by Tian's method: preamp shunt feedback, CMFB loops, baseline restorer
+.include ../design/channel.spice
+.include lib/fixtures.spice
 .param code=4
 Vsupply supply 0 {vdd}
 Xbed near pad supply outp outn 0 testbed

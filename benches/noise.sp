@@ -1,4 +1,6 @@
 Weytail noise: output noise from .noise and the output peak of a 0.1 fC delta
+.include ../design/channel.spice
+.include lib/fixtures.spice
 .param code=4
 Vsupply supply 0 {vdd}
 Iac near 0 dc 0 ac 1

@@ -1,4 +1,6 @@
 Weytail idle power: supply pin power over a transient with no hit
+.include ../design/channel.spice
+.include lib/fixtures.spice
 .param code=4
 Vsupply supply 0 {vdd}
 Xbed near pad supply outp outn 0 testbed

@@ -1,4 +1,6 @@
 Weytail supply rejection: AC on the supply, differential output
+.include ../design/channel.spice
+.include lib/fixtures.spice
 .param code=4
 Vsupply supply 0 dc {vdd} ac 1
 Xbed near pad supply outp outn 0 testbed

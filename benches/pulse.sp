@@ -1,4 +1,6 @@
 Weytail pulse: 25 fC hit at the near end, trim code 4
+.include ../design/channel.spice
+.include lib/fixtures.spice
 .param code=4
 Vsupply supply 0 {vdd}
 Xhit near 0 straw_hit q=25f t0=20n

@@ -1,4 +1,6 @@
 Weytail residual: canceller output at 2 fC and 60 fC, trim code 4, one step grid
+.include ../design/channel.spice
+.include lib/fixtures.spice
 .param code=4 charge=2f
 Vsupply supply 0 {vdd}
 Xhit near 0 straw_hit q={charge} t0=20n

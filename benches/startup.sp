@@ -1,4 +1,6 @@
 Weytail start-up: supply ramps of 1 us and 10 ms from zero, bias core against its working point
+.include ../design/channel.spice
+.include lib/fixtures.spice
 .param code=4 ramp=1u
 Vsupply supply 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 Xbed near pad supply outp outn 0 testbed

@@ -1,4 +1,6 @@
 Weytail input impedance: AC current into the pin, pin current sensed, straw attached
+.include ../design/channel.spice
+.include lib/fixtures.spice
 .param code=4
 Vsupply supply 0 {vdd}
 Iinject 0 pad dc 0 ac 1

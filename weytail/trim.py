@@ -21,6 +21,8 @@ CHARGE = "25f"
 DECK = """Weytail trim search at {charge}
 .include {header}
 .include {netlist}
+.include {root}/design/channel.spice
+.include {root}/benches/lib/fixtures.spice
 .param code=4
 Vsupply supply 0 {{vdd}}
 Xhit near 0 straw_hit q={charge} t0={start}
@@ -65,6 +67,7 @@ def main(argv=None):
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--root", default=Path(__file__).resolve().parents[1], help="the project's root")
     args = parser.parse_args(argv)
     if not args.header or not args.netlist:
         print("weytail.trim: needs SIGNOFF_HEADER and SIGNOFF_NETLIST (or --header, --netlist)", file=sys.stderr)
@@ -72,7 +75,7 @@ def main(argv=None):
     folder = Path(args.dir)
     deck = folder / "trim.sp"
     deck.write_text(DECK.format(charge=CHARGE, start=f"{HIT_START * 1e9:g}n", header=Path(args.header).resolve(),
-                                netlist=Path(args.netlist).resolve(), codes=" ".join(map(str, args.codes))))
+                                netlist=Path(args.netlist).resolve(), root=Path(args.root).resolve(), codes=" ".join(map(str, args.codes))))
     with open(folder / "trim.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "trim.log").read_text()

@@ -1,4 +1,5 @@
 Weytail supply rejection by block: the supply reaches one block (or the preamp pair) at a time
+.include ../lib/fixtures.spice
 .param code=4
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1

@@ -21,7 +21,7 @@ The shunt feedback loop has the probes Vprobe_fb and Iprobe_fb between the drain
 
 ## Measured figures
 
-Block figures use plain ngspice with the kit header of the named corner and an ideal 10 uA into `ib`, unless stated otherwise.
+Block figures use plain ngspice with the kit header of the named corner and an ideal 10 uA into `ib`, unless stated otherwise. The table below was made on the second cut, before the output follower came back. With the follower, preamp_tz reads 5.99 kohm at typ, 7.02 kohm at slow and 5.06 kohm at fast, and preamp_zin reads the ranges given under Design failures. The other rows were not rerun.
 
 | Figure | Deck | Corner | Value |
 |---|---|---|---|
