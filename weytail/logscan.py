@@ -1,21 +1,45 @@
-"""Fails when any ngspice log under a folder shows a singular matrix or a fallback to a transient operating point.
+"""Fails when an ngspice log under a folder shows a singular matrix that the operating point did not get past,
+or a fallback to a transient operating point.
 
     python3 -m weytail.logscan FOLDER
+
+The kit's r3_cmc resistors can make the first Newton step of an operating point singular at their internal
+nodes; ngspice then steps gmin and completes the solution. Such a warning is counted and printed but passes.
+A singular matrix from a floating node is not resolved that way and fails.
 """
 
 import re
 import sys
 from pathlib import Path
 
-HAZARD = re.compile(r"singular|transient op", re.IGNORECASE)
+SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
+RESOLVED = re.compile(r"stepping completed", re.IGNORECASE)
+FALLBACK = re.compile(r"transient op", re.IGNORECASE)
+LOOKAHEAD = 10
+
+
+def scan(lines):
+    """(hazard lines, resolved singular lines) of one log."""
+    hazards, resolved = [], []
+    lines = [line for line in lines if not line.startswith("OSDI(debug)")]  # model range notes, thousands of them
+    for index, line in enumerate(lines):
+        if FALLBACK.search(line):
+            hazards.append(line.strip())
+        elif SINGULAR.search(line):
+            after = lines[index + 1:index + 1 + LOOKAHEAD]
+            (resolved if any(RESOLVED.search(later) for later in after) else hazards).append(line.strip())
+    return hazards, resolved
 
 
 def hazards(folder):
-    """(log, line) pairs of every hazard line, and the number of logs read."""
+    """(log, line) pairs of every hazard, the number of resolved singular warnings, and the number of logs read."""
     logs = sorted(path for pattern in ("run.log", "trim.log") for path in Path(folder).rglob(pattern))
-    found = [(path, line.strip()) for path in logs
-             for line in path.read_text(errors="replace").splitlines() if HAZARD.search(line)]
-    return found, len(logs)
+    found, resolved = [], 0
+    for path in logs:
+        bad, fine = scan(path.read_text(errors="replace").splitlines())
+        found += [(path, line) for line in bad]
+        resolved += len(fine)
+    return found, resolved, len(logs)
 
 
 def main(argv=None):
@@ -23,13 +47,13 @@ def main(argv=None):
     if len(argv) != 1 or not Path(argv[0]).is_dir():
         print("weytail.logscan: give a folder that exists", file=sys.stderr)
         return 2
-    found, count = hazards(argv[0])
+    found, resolved, count = hazards(argv[0])
     if count == 0:
         print(f"weytail.logscan: no ngspice log under {argv[0]}", file=sys.stderr)
         return 1
     for path, line in found:
         print(f"{path}: {line}")
-    print(f"logscan: {count} logs read, {len(found)} hazard lines")
+    print(f"logscan: {count} logs read, {len(found)} hazards, {resolved} singular first steps resolved by gmin stepping")
     return 1 if found else 0
 
 

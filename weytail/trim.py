@@ -13,7 +13,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import measure
+from . import logscan, measure
 
 HIT_START = 20e-9
 CHARGE = "25f"
@@ -79,8 +79,9 @@ def main(argv=None):
     with open(folder / "trim.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "trim.log").read_text()
-    failed = [line for line in text.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "too small" in line or "singular" in line.lower()]
+    lines = text.splitlines()
+    failed = [line for line in lines if line.lower().startswith(("error", "fatal")) or "too small" in line]
+    failed += logscan.scan(lines)[0]
     if done.returncode != 0 or failed:
         print(f"weytail.trim: ngspice failed (exit {done.returncode}): {failed[:3]}; see {folder / 'trim.log'}",
               file=sys.stderr)
