@@ -1,51 +1,63 @@
 .subckt restorer inp inn outp outn ib vdd vss
 
 * BIAS
-XMB0 ib ib vss vss sg13_lv_nmos w=3u l=1u
-XMB1 pb ib vss vss sg13_lv_nmos w=3u l=1u
-XMP0 pb pb vdd vdd sg13_lv_pmos w=5u l=0.5u
+* Mirrors keep one finger width per family, because this kit's current per micron moves with finger width.
+XMB0 ib ib vss vss sg13_lv_nmos w=4u l=2u
+XMB1 pb ib vss vss sg13_lv_nmos w=4u l=2u
+XMB2 pl ib vss vss sg13_lv_nmos w=4u l=2u
+XMP0 pb pb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
+XMP1 pl pl vdd vdd sg13_lv_pmos w=16u l=1u ng=2
 
 * MAIN PAIR
-XMT tail pb vdd vdd sg13_lv_pmos w=50u l=0.5u ng=5
-XM1 outn inp tail tail sg13_lv_pmos w=40u l=0.2u ng=4
-XM2 outp inn tail tail sg13_lv_pmos w=40u l=0.2u ng=4
-XRLP outp vx vss rppd w=1u l=9.6u
-XRLN outn vx vss rppd w=1u l=9.6u
-XMX vx vx vss vss sg13_lv_nmos w=8u l=0.5u
-XCLP outp vss cap_cmim w=20.6u l=20.6u
-XCLN outn vss cap_cmim w=20.6u l=20.6u
+* Bulk at vdd: the body effect lifts the tail, which the pair needs at ffhot_low.
+XMT tail pb vdd vdd sg13_lv_pmos w=272u l=0.5u ng=34
+XM1 outn inp tail vdd sg13_lv_pmos w=80u l=0.2u ng=8
+XM2 outp inn tail vdd sg13_lv_pmos w=80u l=0.2u ng=8
+XRLP outp vx vss rppd w=2u l=15.7u
+XRLN outn vx vss rppd w=2u l=15.7u
+XMX vx vx vss vss sg13_lv_nmos w=32u l=0.5u ng=4
+XCLP outp vss cap_cmim w=17u l=17u
+XCLN outn vss cap_cmim w=17u l=17u
 
 * SENSE GAIN STAGE
 Vprobe_blr_p outp bp 0 ac 0
 Iprobe_blr_p outp vss 0 ac 0
 Vprobe_blr_n outn bn 0 ac 0
 Iprobe_blr_n outn vss 0 ac 0
-XMG1 gn bp sg vss sg13_lv_nmos w=24u l=0.3u ng=4
-XMG2 gp bn sg vss sg13_lv_nmos w=24u l=0.3u ng=4
-XMGT sg ib vss vss sg13_lv_nmos w=26u l=1u ng=4
-XMGLP gp pb vdd vdd sg13_lv_pmos w=26u l=0.5u ng=3
-XMGLN gn pb vdd vdd sg13_lv_pmos w=26u l=0.5u ng=3
-XRGP gp vz vss rppd w=0.5u l=46u
-XRGN gn vz vss rppd w=0.5u l=46u
-XMZ vz vz vss vss sg13_lv_nmos w=2u l=0.5u
+XMG1 gn bp sg vss sg13_lv_nmos w=16u l=1u ng=2
+XMG2 gp bn sg vss sg13_lv_nmos w=16u l=1u ng=2
+* The tail is a resistor because sg sits at about 0.17 V, below what an NMOS source needs.
+XRGT sg vss vss rppd w=1u l=14u
+XMGLP gp pl vdd vdd sg13_lv_pmos w=39.5u l=1u ng=4
+XMGLN gn pl vdd vdd sg13_lv_pmos w=39.5u l=1u ng=4
+XRGP gp vz vss rppd w=0.5u l=120u
+XRGN gn vz vss rppd w=0.5u l=120u
+XRZ vz vzd vss rppd w=0.5u l=40u
+XMZ vzd vzd vss vss sg13_lv_nmos w=2u l=1u
 
 * SATURATING TRANSCONDUCTOR AND INTEGRATOR
-XMTA pm gp st vss sg13_lv_nmos w=8u l=0.3u
-XMTB ci gn st vss sg13_lv_nmos w=8u l=0.3u
-XMTT st ib vss vss sg13_lv_nmos w=3u l=1u
-XMPA pm pm vdd vdd sg13_lv_pmos w=2u l=1u
-XMPB ci pm vdd vdd sg13_lv_pmos w=2u l=1u
-XCI ci vss cap_cmim w=40u l=40u
+XMTA pa gp st vss sg13_lv_nmos w=4u l=1u
+XMTB pc gn st vss sg13_lv_nmos w=4u l=1u
+XMTT st ib vss vss sg13_lv_nmos w=1u l=2u
+XMPA pa pa vdd vdd sg13_lv_pmos w=6u l=1u
+XMPC pc pc vdd vdd sg13_lv_pmos w=6u l=1u
+XMPO ci pa vdd vdd sg13_lv_pmos w=6u l=1u
+XMPD nd pc vdd vdd sg13_lv_pmos w=6u l=1u
+XMND nd nd vss vss sg13_lv_nmos w=0.6u l=2u
+XMNO ci nd vss vss sg13_lv_nmos w=0.6u l=2u
+* C_I returns to vr, not vss, so any movement of vr reaches both feedback gates alike.
+XCI ci vr cap_cmim w=35u l=35u
 
 * BASELINE REFERENCE
-XMRS vr pb vdd vdd sg13_lv_pmos w=5u l=0.5u
-XRR vr vrd vss rppd w=0.5u l=56u
-XMRD vrd vrd vss vss sg13_lv_nmos w=7.5u l=0.5u
-XCR vr vss cap_cmim w=20u l=20u
+XMRS vr pb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
+XMRD vr vr vrs vss sg13_lv_nmos w=4u l=1u
+XRR vrs vss vss rppd w=1u l=24u
+XCR vr vss cap_cmim w=10u l=10u
 
 * FEEDBACK PAIR
-XMF1 outp ci sf vss sg13_lv_nmos w=7.5u l=0.5u
-XMF2 outn vr sf vss sg13_lv_nmos w=7.5u l=0.5u
-XMFT sf ib vss vss sg13_lv_nmos w=6u l=1u
+XMF1 outp ci fp vss sg13_lv_nmos w=8u l=1u
+XMF2 outn vr fn vss sg13_lv_nmos w=8u l=1u
+XRFP fp vss vss rppd w=1u l=12u
+XRFN fn vss vss rppd w=1u l=12u
 
 .ends restorer

@@ -17,7 +17,7 @@ XWP outp 0 cparasitic c=20f
 XWN outn 0 cparasitic c=20f
 
 .control
-optran 0 0 0
+optran 1 1 1 0 1n 0
 op
 ac dec 40 1k 1g
 let hc = v(outp) - v(outn)
@@ -35,6 +35,8 @@ let gain = hmag[0]
 let hdb = db(h) - db(gain)
 meas ac f3db when hdb=-3 fall=1
 let pole_ns = 1e9/(2*pi*f3db)
-print gain pole_ns
+let sense = abs(v(xr.gp) - v(xr.gn))/hmag
+let sense_gain = sense[0]
+print gain pole_ns sense_gain
 .endc
 .end

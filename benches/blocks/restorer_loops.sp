@@ -15,7 +15,7 @@ XWP outp 0 cparasitic c=20f
 XWN outn 0 cparasitic c=20f
 
 .control
-optran 0 0 0
+optran 1 1 1 0 1n 0
 op
 alter @v.xr.vprobe_blr_p[acmag]=1
 alter @v.xr.vprobe_blr_n[acmag]=1

@@ -19,7 +19,7 @@ XL outp outn 0 output_load
 Vhold xr.ci xr.vr 0
 
 .control
-optran 0 0 0
+optran 1 1 1 0 1n 0
 dc vdp -0.06 0.06 0.0002
 let x = v(outp) - v(outn)
 let iout = i(vhold)
