@@ -7,8 +7,9 @@ Xhit near 0 straw_hit q={charge} t0=20n
 Xbed near pad supply outp outn 0 testbed
 
 * Both charges share a 20 ps maximum step and tight tolerances, because the 2 fC residual is tens of
-* microvolts at the limit.
-.options method=gear reltol=1e-6 vntol=1e-9 abstol=1e-15
+* microvolts at the limit. abstol stays at 1e-13: at 1e-15 the operating point does not converge at
+* the fast corner.
+.options method=gear reltol=1e-6 vntol=1e-9 abstol=1e-13
 .control
 optran 1 1 1 0 1n 0
 set wr_singlescale

@@ -14,20 +14,26 @@ from pathlib import Path
 
 SINGULAR = re.compile(r"singular matrix", re.IGNORECASE)
 RESOLVED = re.compile(r"stepping completed", re.IGNORECASE)
+FAILED = re.compile(r"could not be simulated|singular matrix", re.IGNORECASE)
 FALLBACK = re.compile(r"transient op", re.IGNORECASE)
-LOOKAHEAD = 10
+LOOKAHEAD = 400
 
 
 def scan(lines):
     """(hazard lines, resolved singular lines) of one log."""
     hazards, resolved = [], []
-    lines = [line for line in lines if not line.startswith("OSDI(debug)")]  # model range notes, thousands of them
     for index, line in enumerate(lines):
         if FALLBACK.search(line):
             hazards.append(line.strip())
         elif SINGULAR.search(line):
-            after = lines[index + 1:index + 1 + LOOKAHEAD]
-            (resolved if any(RESOLVED.search(later) for later in after) else hazards).append(line.strip())
+            outcome = hazards
+            for later in lines[index + 1:index + 1 + LOOKAHEAD]:
+                if RESOLVED.search(later):
+                    outcome = resolved
+                    break
+                if FAILED.search(later):
+                    break
+            outcome.append(line.strip())
     return hazards, resolved
 
 

@@ -77,7 +77,7 @@ def main(argv=None):
     deck.write_text(DECK.format(charge=CHARGE, start=f"{HIT_START * 1e9:g}n", header=Path(args.header).resolve(),
                                 netlist=Path(args.netlist).resolve(), root=Path(args.root).resolve(), codes=" ".join(map(str, args.codes))))
     with open(folder / "trim.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     text = (folder / "trim.log").read_text()
     lines = text.splitlines()
     failed = [line for line in lines if line.lower().startswith(("error", "fatal")) or "too small" in line]

@@ -1,4 +1,4 @@
-Weytail supply rejection by block: the supply reaches one block (or the preamp pair) at a time
+Weytail supply rejection by block: largest output per supply from 1 to 100 MHz, in dB, with the supply reaching one block (or the preamp pair) at a time
 .include ../lib/fixtures.spice
 .param code=4
 Vsupply supply 0 {vdd}
@@ -34,17 +34,15 @@ foreach block bias inta intb canc rest
   alter v$block acmag=1
   ac dec 10 1meg 100meg
   let gain = mag(v(outp) - v(outn))
-  let worst = vecmax(gain)
-  echo "$block: largest output per supply from 1 to 100 MHz, dB" 
-  print 20*log10(worst)
+  let worst = 20*log10(vecmax(gain))
+  echo "{$block}_db = $&worst"
   alter v$block acmag=0
 end
 alter vsig acmag=1
 alter vdum acmag=1
 ac dec 10 1meg 100meg
 let gain = mag(v(outp) - v(outn))
-let worst = vecmax(gain)
-echo "preamp pair: largest output per supply from 1 to 100 MHz, dB"
-print 20*log10(worst)
+let worst = 20*log10(vecmax(gain))
+echo "preamp_db = $&worst"
 .endc
 .end

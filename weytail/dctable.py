@@ -1,0 +1,109 @@
+"""Operating point of the whole channel: every channel net's level and every MOS device's V_DS - V_DSsat.
+
+    python3 -m weytail.dctable [--csv dc_table.csv]
+
+Run by signoff as a command bench (the deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and runs in
+$SIGNOFF_DIR). Prints the least margin as a figure and writes one row a device to the CSV file.
+"""
+
+import argparse
+import csv
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from . import logscan
+
+ROOT = Path(__file__).resolve().parents[1]
+MOS = re.compile(r"^(x\S+)\s+.*\b(sg13_lv_nmos|sg13_lv_pmos)\b", re.IGNORECASE)
+INSTANCE = re.compile(r"^(x\S+)\s+(.*\S)\s*$", re.IGNORECASE)
+
+
+def devices(root=ROOT):
+    """(instance path, model) of every MOS device in the channel, from the schematics."""
+    channel = (root / "design" / "channel.spice").read_text().splitlines()
+    found = []
+    for line in channel:
+        match = INSTANCE.match(line)
+        if not match or "cparasitic" in line:
+            continue
+        instance, cell = match[1].lower(), match[2].split()[-1]
+        for inner in (root / "design" / f"{cell}.spice").read_text().splitlines():
+            device = MOS.match(inner)
+            if device:
+                found.append((f"{instance}.{device[1].lower()}", device[2].lower()))
+    return found
+
+
+def nets(root=ROOT):
+    """Nets of the channel's top level."""
+    names = set()
+    for line in (root / "design" / "channel.spice").read_text().splitlines():
+        match = INSTANCE.match(line)
+        if match and "cparasitic" not in line:
+            names.update(word.lower() for word in match[2].split()[:-1])
+    return sorted(names - {"vdd", "vss", "0"})
+
+
+def deck(header, netlist, found, net_names, root=ROOT):
+    lines = ["Weytail operating point and margins", f".include {header}", f".include {netlist}",
+             f".include {root}/design/channel.spice", f".include {root}/benches/lib/fixtures.spice",
+             ".param code=4", "Vsupply supply 0 {vdd}", "Xbed near pad supply outp outn 0 testbed",
+             ".control", "optran 1 1 1 0 1n 0", "op"]
+    for net in net_names:
+        lines.append(f'echo "net {net} $&v(xbed.xchan.{net})"')
+    for path, model in found:
+        device = f"@n.xbed.xchan.{path}.n{model}"
+        lines.append(f"let margin = abs({device}[vds]) - abs({device}[vdss])")
+        lines.append(f'echo "device {path} $&margin"')
+    lines += ["let supply_ma = -1000 * i(vsupply)", 'echo "supply_ma $&supply_ma"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse(text):
+    levels, margins = {}, {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] in ("net", "device"):
+            (levels if words[0] == "net" else margins)[words[1]] = float(words[2])
+    return levels, margins
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="weytail.dctable")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--csv", default="dc_table.csv")
+    args = parser.parse_args(argv)
+    if not args.header or not args.netlist:
+        print("weytail.dctable: needs SIGNOFF_HEADER and SIGNOFF_NETLIST (or --header, --netlist)", file=sys.stderr)
+        return 2
+    folder = Path(args.dir)
+    found, net_names = devices(), nets()
+    (folder / "dc.sp").write_text(deck(Path(args.header).resolve(), Path(args.netlist).resolve(), found, net_names))
+    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "dc.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "dc.log").write_text(done.stdout + done.stderr)
+    lines = done.stdout.splitlines()
+    failed = [line for line in lines if line.lower().startswith(("error", "fatal"))] + logscan.scan(lines)[0]
+    levels, margins = parse(done.stdout)
+    if done.returncode != 0 or failed or len(margins) != len(found) or len(levels) != len(net_names):
+        print(f"weytail.dctable: operating point failed or incomplete ({len(margins)} of {len(found)} devices): "
+              f"{failed[:3]}; see {folder / 'dc.log'}", file=sys.stderr)
+        return 1
+    with open(folder / args.csv, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["kind", "name", "value_v"])
+        writer.writerows(["net", name, f"{value:.4f}"] for name, value in sorted(levels.items()))
+        writer.writerows(["device", name, f"{value:.4f}"] for name, value in sorted(margins.items(), key=lambda item: item[1]))
+    worst = min(margins, key=margins.get)
+    print(f"# least margin: {worst}")
+    print(f"min_margin_mv = {1000 * margins[worst]:.4g}")
+    print(f"devices_under_100mv = {sum(value < 0.1 for value in margins.values())}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
