@@ -11,7 +11,7 @@ else
 SIM_CORNERS := $(CORNER)
 endif
 
-.PHONY: sim test pytest signoff logs layout model datasheet clean
+.PHONY: sim test pytest signoff logs crossings dc-table review layout model datasheet clean
 
 # CHANNEL AT 25 FC
 sim:
@@ -37,6 +37,34 @@ signoff:
 
 logs:
 	$(PYTHON) -m weytail.logscan build/signoff
+
+# OUTSIDE CI
+# Each target keeps what signoff printed under build/records/, failures too.
+RECORDS := build/records
+CROSSING_CORNERS := ffhot_low sscold_fastpassives ffhot_slowpassives
+
+crossings:
+	@mkdir -p $(RECORDS)
+	@for corner in $(CROSSING_CORNERS); do for bench in pulse zin loops startup trim dc; do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner 2>&1 | tee -a $(RECORDS)/crossings.txt; \
+	done; done
+
+dc-table:
+	@mkdir -p $(RECORDS)
+	@for corner in typ slow; do signoff sim $(CONFIG) dc --corner $$corner || exit 1; \
+	  cp build/signoff/weytail.sim.dc/spec/dc/$$corner/dc_table.csv $(RECORDS)/dc_$$corner.csv; done
+	@signoff sim benches/crossings.toml dc --corner ffhot_low
+	@cp build/signoff/crossings.sim.dc/spec/dc/ffhot_low/dc_table.csv $(RECORDS)/dc_ffhot_low.csv
+	$(PYTHON) -m weytail.dcreport $(RECORDS)/dc_typ.csv $(RECORDS)/dc_slow.csv $(RECORDS)/dc_ffhot_low.csv > doc/dc_table.md
+
+review:
+	@mkdir -p $(RECORDS)
+	@{ for corner in slow fast; do signoff sim benches/diagnostics.toml preamp_gain --corner $$corner; done; \
+	   for corner in typ slow fast; do signoff sim benches/diagnostics.toml integrator_b_ac --corner $$corner; done; \
+	   for corner in typ slow; do signoff sim benches/diagnostics.toml canceller_trim --corner $$corner; done; \
+	   for corner in typ slow fast; do signoff sim benches/diagnostics.toml psrr_blocks --corner $$corner --samples 20; done; \
+	   for corner in typ fast; do signoff sim benches/diagnostics.toml residual --corner $$corner; \
+	     signoff sim benches/diagnostics.toml residual_fine --corner $$corner; done; } 2>&1 | tee $(RECORDS)/review.txt
 
 # NOT BUILT YET
 layout model datasheet:
