@@ -11,7 +11,7 @@ else
 SIM_CORNERS := $(CORNER)
 endif
 
-.PHONY: sim test pytest signoff logs crossings dc-table review layout model datasheet clean
+.PHONY: sim test pytest signoff logs results crossings dc-table review layout model datasheet clean
 
 # CHANNEL AT 25 FC
 sim:
@@ -37,6 +37,11 @@ signoff:
 
 logs:
 	$(PYTHON) -m weytail.logscan build/signoff
+
+# RESULTS OF THE LAST SIGN-OFF RUN
+RUN ?= signoff run signoff/weytail.toml
+results:
+	$(PYTHON) -m weytail.results build/signoff/weytail/spec/table.md "$(RUN)" > doc/results.md
 
 # OUTSIDE CI
 # Each target keeps what signoff printed under build/records/, failures too.

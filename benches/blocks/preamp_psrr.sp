@@ -1,4 +1,5 @@
-preamp supply entry, signal and dummy halves with M1 of the dummy 4% wide
+preamp supply entry, signal and dummy halves with the M1 stack of the dummy 4% wide
+.include ../lib/fixtures.spice
 .options method=gear reltol=1e-4
 Vdd vdd 0 dc {vdd} ac 1
 Iibs vdd ibs 10u
@@ -20,7 +21,8 @@ Cy ny 0 1
 optran 1 1 1 0 1n 0
 * the AC short holds no DC, so the operating point is untouched
 alter cy c=1e-30
-alter @n.xd.xm1.nsg13_lv_nmos[mult]=1.04
+alter @n.xd.xm1a.nsg13_lv_nmos[mult]=1.04
+alter @n.xd.xm1b.nsg13_lv_nmos[mult]=1.04
 ac lin 1 40meg 40meg
 let diff = mag(v(outs) - v(outd))
 let diff_db = 20*log10(diff)

@@ -1,4 +1,5 @@
 preamp response to a 25 fC hit, signal and dummy halves
+.include ../lib/fixtures.spice
 .options method=gear reltol=1e-4
 Vdd vdd 0 {vdd}
 Iibs vdd ibs 10u

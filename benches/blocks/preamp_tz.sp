@@ -1,4 +1,5 @@
 preamp transimpedance and pole
+.include ../lib/fixtures.spice
 .options method=gear reltol=1e-4
 Vdd vdd 0 {vdd}
 Iib vdd ib 10u

@@ -1,4 +1,5 @@
 restorer ac: gain and pole with the baseline loop open
+.include ../lib/fixtures.spice
 .options method=gear reltol=1e-4
 
 * SUPPLY, BIAS, INPUT

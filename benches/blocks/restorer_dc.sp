@@ -1,4 +1,5 @@
 restorer dc: node levels and saturation margin of every device
+.include ../lib/fixtures.spice
 .options method=gear reltol=1e-4
 
 * SUPPLY, BIAS, INPUT

@@ -1,4 +1,5 @@
 restorer baseline loop gain, Tian's method, differential injection
+.include ../lib/fixtures.spice
 .options method=gear reltol=1e-4
 
 * SUPPLY, BIAS, INPUT

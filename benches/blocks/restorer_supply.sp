@@ -1,4 +1,5 @@
 restorer supply: differential output per volt on vdd, 1 to 100 MHz
+.include ../lib/fixtures.spice
 .options method=gear reltol=1e-4
 
 * SUPPLY, BIAS, INPUT

@@ -1,4 +1,5 @@
 restorer zone: transconductor output current against outp - outn
+.include ../lib/fixtures.spice
 .options method=gear reltol=1e-4
 
 * SUPPLY, BIAS, INPUT

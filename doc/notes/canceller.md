@@ -76,6 +76,28 @@ From canceller_dc, code 4, inputs at 0.8 V through 2 kohm, restorer as load. The
 
 At ffhot_low the next smallest are the CMFB diode XMDC (0.101 V) and the pair XM1/XM2 (0.104 V). With 7 and 14 uA into `ib` at typ the smallest margins are 0.155 V and 0.093 V, and the output CM moves to 0.264 V and 0.446 V, because `vref` follows the reference current.
 
+## Supply rejection with mismatch
+
+The canceller was not changed in round 3. With the supply fed to the canceller alone (psrr_blocks circuit, nominal, slow), its output CM follows vdd at -13.8 dB from 1 to 15 MHz. `vref` follows at -17.3 dB. It is a PMOS on `pb` into 25 kohm of rppd, and `pb` lags vdd by -28 dB because its diode is fed by a 6/1 um NMOS mirror. The CMFB carries that to the output. The 60/0.3 um tail adds its own gds (30 uS).
+
+The canceller is also where the integrators' output CM becomes a differential signal. With the CM from integrator_b as the drive (fast, nominal), a 1% step on one side gives the following entry at the channel output:
+
+| Element changed by 1% | Entry | Sigma of that element in the kit |
+|---|---|---|
+| pair `XM1` length | -32.4 dB | 1.5% (2 nm at 0.13 um) |
+| pair `XM1` width | -41.9 dB | |
+| follower `XMFP` width | -41.5 dB | |
+| follower sink `XMSP` width | -42.4 dB | |
+| R1 fixed part | -42.9 dB | 1.6% (rhigh 0.5 x 20 um) |
+| R2 fixed part | -41.5 dB | 1.2% |
+| C1 | -45.2 dB | 0.03% |
+| load `XRLP` | -41.7 dB | 0.3% |
+| neutralisation cap `XCNP` | -69.0 dB | |
+
+No single element dominates, so matching one of them gains little. A pair of 26/0.26 um (same W/L) improved the integrator entries at fast by only 2 to 3 dB in rms over 20 samples and raised the largest trim pole error from 1.24% to 3.19% (canceller_trim, typ), so it was not kept. The lever is less CM at the canceller input.
+
+canceller_trim at typ now reads a largest zero error of 0.84% and a largest pole error of 1.24% (the restorer load has changed since the figures above).
+
 ## Design failures
 
 - The first segment order put the 4-unit R1 segment next to the follower and the widest switches next to the fixed part. The switch capacitance on nodes that an open segment isolates from the follower bent the response between the zero and the pole (2.8% low at 10 MHz, zero off by up to 1.3%). Fix: widest switch outermost, R1 segments at the follower end and R2 segments at the vss end.
@@ -84,3 +106,4 @@ At ffhot_low the next smallest are the CMFB diode XMDC (0.101 V) and the pair XM
 - With its bulk tied to the tail the pair kept 0.025 V of margin at ffhot_low. Fix: bulk to vdd, which raises the tail by the body effect.
 - The CMFB tail had 0.003 V of margin at slow. Fix: CMFB input pair in its own well, longer devices.
 - The first CMFB read 105 deg of phase margin at block level, but the block deck had the sign of the current-injection ratio wrong. The channel's loops bench, whose formula is tested against a loop of known gain, read 36.6 deg at typ. Fix: 3.75 pF of cap_cmim from pc to vdd makes the mirror node the loop's dominant pole, and the block deck's formula is corrected.
+- With mismatch, the canceller turns the integrators' output CM into a differential signal at about -25 dB at fast, and its own entry reaches -25 dB (psrr_blocks, 20 samples). Cause: the follower, network and pair mismatches each convert CM at about -42 dB per 1%, and `vref` follows vdd through the `pb` mirror. Fix still open (a cascoded `pb` feed and less CM from the integrators).

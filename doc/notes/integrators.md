@@ -81,6 +81,42 @@ From integrator_dc.sp, with both blocks chained. Headroom is |V_DS| - V_DSsat.
 
 In the whole channel the bias generator gives 7.3 uA at slow and 13.3 to 14.1 uA at ffhot_low and fast, from an operating point of the channel testbed (a scratch deck, not in the project). The integrator outputs then sit at 0.70 V (slow), 0.74 V (typ), 0.71 V (ffhot_low), 0.80 V (fast) and 0.71 V (sscold_bcs). With the round-1 reference (ib x rppd) the same run gave 0.60 V at slow and 1.05 V at fast.
 
+## Supply rejection with mismatch
+
+The integrators were not changed in round 3. This section records what limits their supply entries and what was tried.
+
+With the supply fed to integrator_a alone (psrr_blocks, nominal, slow), the output CM follows vdd at -8.8 dB from 1 to 10 MHz and at -2.5 dB near 40 MHz, where the CMFB loop peaks. Three paths feed it:
+
+- `pf` lags vdd by -27 dB. It is a PMOS diode fed by a 6/1 um NMOS mirror, whose gds (6 uS at 10 uA) is 3% of the diode's gm.
+- `vref` follows vdd at -14.7 dB, because `XMvr` hangs on `pf` and its current runs into about 30 kohm, which multiplies the `pf` error by gm·R ≈ 4.5. The CMFB then drives the output CM after `vref`.
+- Above about 10 MHz the CMFB (crossover 37 MHz) can no longer hold the CM against the output conductance of the loads.
+
+integrator_b passes this CM on at about 0 dB near 40 MHz, because its tails sit at 0.25 V of V_DS with 180 uS of gds each. The differential error then comes mostly from the canceller, which turns its input CM into a differential signal (see the canceller notes). At fast, sample 1 of integrator_a reads -68.8 dB at the integrator_a output, -62.6 dB at integrator_b and -25.0 dB at the canceller.
+
+Inside integrator_a, a 1% width step on one device (nominal, slow) gives the following entry at the channel output:
+
+| Device changed by 1% | Entry |
+|---|---|
+| fixed load `XMlfp` | -31.8 dB |
+| controlled load `XMlcp` | -28.1 dB |
+| pair `XM1` | -35.9 dB |
+| tail `XMt1` | -34.1 dB |
+| load cap `XCLp` | -35.5 dB |
+| load resistor `XRLp` | -74.0 dB |
+
+Every entry is worst in the fast corner, where integrator_a reads -17.4 dB and integrator_b -17.3 dB (psrr_blocks, 20 samples, round-3 preamp).
+
+Trials that were not kept:
+
+| Change | Result | Why it was dropped |
+|---|---|---|
+| `ib` through 160 um of rppd into the diode; the pin becomes the CMFB reference and the gate of an NMOS cascode under `pf` | Output CM -24 dB at 1 MHz instead of -8.8 dB | The reference then spans 217 mV over the corners instead of 139 mV (integrator_dc, 10 uA). The cascode had -43 mV and `XMcb` 38 to 46 mV of headroom at slow. |
+| 2.4 to 3.75 pF from the CM tap to vss | Peak moved from 40 MHz down to 15 to 25 MHz | No gain at the peak |
+| cmim from `pc` to vdd | Phase margin fell | |
+| CMFB at five times the current, controlled loads 72/0.7 um (integrator_a 62/0.6 um) | CMFB crossover 65 to 90 MHz, phase margin 63 to 76 deg (integrator_cmfb, four corners). Output CM at 40 MHz -8.2 dB instead of -2.5 dB (slow), with the peak moved to 100 MHz, and -8.3 dB flat below 10 MHz. At fast, integrator_a's worst sample went from -17.4 to -27.2 dB and its rms over 20 samples from -22.7 to -32.0 dB (psrr_blocks). integrator_b went from -17.3 to -20.4 dB. | The channel psrr (20 samples, typ) read the same in 19 samples within 1 dB and fell in one from 17.7 to 12.8 dB, a sample where the restorer's loop sits near the end of its range. Slow did not improve. Supply current 1.77 mA instead of 1.46 mA. |
+
+What would close the entries is a lower CM impedance at the outputs and tails with higher impedance, not only a faster loop. That means cascoded or longer tails in integrator_b and a load structure whose CM is referred to vss, checked against the headroom at slow.
+
 ## Design failures
 
 - The deck command `optran 0 0 0` is refused by this ngspice (it needs six arguments). Our decks use `optran 1 1 1 0 1n 0`, which keeps gmin and source stepping and turns the transient operating point off.
@@ -93,6 +129,7 @@ In the whole channel the bias generator gives 7.3 uA at slow and 13.3 to 14.1 uA
 - `vref` as ib x rppd tracked the bias generator's current, which spans 7.3 to 14.1 uA in the channel. The CM then ran from 0.60 to 1.05 V. Fix: one NMOS V_GS plus a smaller rppd drop.
 - Widening the CMFB pair to cut its V_DSsat raised its source and took the margin away from the pair at slow. The pair's margin is set by where `st` sits between `pc` and ground, and the V_GS-plus-rppd reference places it.
 - The round-1 four-parameter fit of integrator_b left out the pair's Cgd feedthrough, so it misplaced the poles. Fix: an extra right-half-plane term in the fit.
+- With mismatch, the supply entries reach -17 dB at fast (psrr_blocks, 20 samples). Cause: the output CM follows vdd (the `pf` and `vref` paths and a 37 MHz CMFB), and the canceller turns that CM into a differential signal. A faster CMFB helped integrator_a at fast but not the channel, so it is not in place. Fix still open.
 
 ## Open problems
 

@@ -68,6 +68,18 @@ From restorer_dc, inputs at 0.33 V, 10 uA into `ib`.
 
 At slow the main tail has 0.100 V with the input at 0.313 V (the canceller's slow level) and 0.069 V at 0.35 V. At ffhot_low the smallest stays at 0.109 V from 0.313 to 0.35 V. With 7 and 14 uA into `ib` at typ (input 0.345 V) the output CM is 0.438 V and 0.571 V, and the smallest margins are 0.076 V (XMTT, transconductor tail) and 0.138 V (XMTA).
 
+## Supply rejection with mismatch
+
+The restorer was not changed in round 3. With the supply fed to the restorer alone (psrr_blocks circuit, nominal, slow), the output CM follows vdd at -19.7 dB at 1 MHz and -9.9 dB at 40 MHz. It is the tail current that moves. `XMT` (L = 0.5 um) has 42 uS of gds, `pb` lags vdd by -36 dB (43 uS through the tail's gm), and at 40 MHz the tail node's junction capacitance to vdd adds about as much again. The 80/0.2 um pair splits that CM current with about 1% of mismatch from the 2 nm length spread alone.
+
+The baseline loop's DC range is too small for the canceller's offset. In a scratch run of the psrr_blocks circuit at slow, the canceller output offset spanned -20 to +25 mV over 20 samples. In samples 9 and 10 (-20 and -16 mV), `ci - vr` sat at -460 mV and the output kept -22 and -14 mV, so the loop was out of action and the low-frequency supply rejection went with it. The positive side held +25 mV with `ci - vr` at +232 mV. A sample near the end of the range moves by 5 to 10 dB when a block upstream changes, which makes the channel psrr sensitive to small changes elsewhere.
+
+| Corner | rest_db, worst of 20 samples | Deck |
+|---|---|---|
+| typ | -23.9 dB | psrr_blocks, diagnostics config, 20 samples |
+| slow | -20.6 dB | same |
+| fast | -28.1 dB | same |
+
 ## Design failures
 
 - The supply reached the output at -32.8 dB through `vr`. Its PMOS source has a finite output resistance, so `vr` moved 0.156 V per volt of vdd, while `ci` did not follow it above the loop bandwidth. Fix: C_I from `ci` to `vr`, which makes the movement common to both feedback gates (-63.1 dB).
@@ -79,6 +91,9 @@ At slow the main tail has 0.100 V with the input at 0.313 V (the canceller's slo
 - The block decks used `optran 0 0 0`, which ngspice-45 refuses. Fix: `optran 1 1 1 0 1n 0`.
 
 ## Open items
+
+- The negative correction range of the baseline loop ends between -12 and -16 mV of input offset at slow, inside the spread that mismatch gives the canceller output.
+- The supply entry with mismatch is -20.6 dB at slow. The tail current has to stop following vdd (a cascoded `pb` feed, a longer tail) and the pair needs a longer channel, which the canceller's pole has to allow for.
 
 - The main tail has 0.086 V at slow with the input at 0.33 V. Its V_DSsat is already near its floor (about 0.11 V at -40 C), so the fix has to come from a lower input CM at slow or a lower pair V_GS.
 - With the loop closed, the gain at 20 MHz is above the open-loop gain (3.83 against 3.00 at typ, 4.69 against 3.45 at slow). The extra phase of the sense output and the mirrors makes |1 + T| less than 1 above crossover. The measured loop gain also rises again above 30 MHz (0.17 at 31.6 MHz, 0.31 at 100 MHz), which points to a parasitic path that has not been found yet.
