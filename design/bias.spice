@@ -4,11 +4,11 @@
 
 * CORE
 XMn1 vn vn vss vss sg13_lv_nmos w=4u l=2u                 ; unit, long for r_o and matching
-XMn2 vp vn ns vss sg13_lv_nmos w=16u l=2u                 ; K = 4, sets I = f(1/R^2)
-XRs ns vss vss rppd w=1u l=48u                            ; rppd so gm tracks the blocks' rppd loads
+XMn2 nd vn ns vss sg13_lv_nmos w=16u l=2u                 ; K = 4, sets I = f(1/R^2)
+XRs ns vss vss rppd w=1u l=46u                            ; rppd so gm tracks the blocks' rppd loads
 XMp1 vn vp vdd vdd sg13_lv_pmos w=8u l=2u
 XMp2 vp vp vdd vdd sg13_lv_pmos w=8u l=2u                 ; diode on the K branch
-XCvp vdd vp cap_cmim w=10u l=10u                          ; holds vp to vdd at high frequency
+XCvp vdd vp cap_cmim w=50u l=50u                          ; holds vp to vdd at high frequency
 
 * START-UP
 * The pull-up is long and narrow so that its standing current stays under 1 uA. While vn is low the
@@ -24,4 +24,15 @@ XMo3 ib_inta vp vdd vdd sg13_lv_pmos w=8u l=2u
 XMo4 ib_intb vp vdd vdd sg13_lv_pmos w=8u l=2u
 XMo5 ib_canc vp vdd vdd sg13_lv_pmos w=8u l=2u
 XMo6 ib_rest vp vdd vdd sg13_lv_pmos w=8u l=2u
+
+* CORE CASCODE
+* XMn2 alone has a gm/gds near 36 at L = 2 um, and its drain follows vdd through vp, so without the
+* cascode vp tracked vdd only to -29 dB. The gate bias is one V_GS plus the core current in rppd, which
+* keeps XMn2 and XMnc saturated at slow, typ and fast. At ffhot_low XMnc drops into triode and only
+* the rejection there is lost.
+XMnc vp vcn nd vss sg13_lv_nmos w=16u l=1u
+XMo7 vcn vp vdd vdd sg13_lv_pmos w=8u l=2u
+XRc vcn vcd vss rppd w=1u l=145u
+XMcd vcd vcd vss vss sg13_lv_nmos w=8u l=1u
+XCvn vn vss cap_cmim w=30u l=30u                          ; keeps the p1 drain junction off vn
 .ends bias

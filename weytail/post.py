@@ -100,7 +100,7 @@ def startup(args):
     worst = 0.0
     for name in args.records:
         record = table(args.dir, name)
-        after = record["time"] >= measure.column(record, "ramp_end")[0]
+        after = record["time"] >= measure.column(record, "from")[0]
         settle, settled = measure.settling_time(record["time"][after], measure.column(record, "level")[after],
                                                 measure.column(record, "target")[0], args.tolerance, args.floor)
         settle -= record["time"][after][0]

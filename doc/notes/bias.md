@@ -2,11 +2,15 @@
 
 ## Design
 
-The generator is a beta multiplier. `XMn1` (4/2 um) is the unit NMOS diode and `XMn2` (16/2 um, K = 4) carries the same current with 48 um of rppd in its source, so the current follows 1/rppd and the gm of every device biased from it tracks the rppd loads of the blocks. The PMOS mirror `XMp1`/`XMp2` (8/2 um) closes the loop, and `vp` is the diode node on the K branch. A 10 um square cmim from `vp` to vdd holds the PMOS gates on vdd at high frequency.
+The generator is a beta multiplier. `XMn1` (4/2 um) is the unit NMOS diode and `XMn2` (16/2 um, K = 4) carries the same current with 46 um of rppd in its source, so the current follows 1/rppd and the gm of every device biased from it tracks the rppd loads of the blocks. The PMOS mirror `XMp1`/`XMp2` (8/2 um) closes the loop, and `vp` is the diode node on the K branch.
 
-Start-up uses a long, narrow pull-up (`XMs1`, 0.5/20 um) on node `su`, which turns on the kick device `XMs3` from `vp` to vss while `vn` is low. Once `vn` rises, `XMs2` pulls `su` down and the kick turns off. A planted test fault rewires the kick line, so these three lines keep their nets.
+`XMn2` is cascoded by `XMnc` (16/1 um). Its gate `vcn` is one V_GS of `XMcd` (8/1 um) plus the current of a seventh PMOS output `XMo7` in 145 um of rppd, so the cascode bias follows the core current and the drop across `XRs`. Without the cascode the drain of `XMn2` followed vdd through `vp`, and at L = 2 um that device has a gm/gds of only about 36. The source resistor went from 48 to 46 um to bring the current back to its value before the cascode (10.15 uA at typ).
 
-Six 8/2 um PMOS outputs on `vp` source the reference current into the `ib` pin of each block (signal preamp, dummy preamp, integrator_a, integrator_b, canceller, restorer). In the channel the current is 7.3 uA at slow and 13.3 to 14.1 uA at ffhot_low and fast.
+A 50 um square cmim from `vp` to vdd and a 30 um square cmim from `vn` to vss hold both gate nodes above a few MHz, where the loop no longer does.
+
+Start-up uses a long, narrow pull-up (`XMs1`, 0.5/20 um) on node `su`, which turns on the kick device `XMs3` from `vp` to vss while `vn` is low. Once `vn` rises, `XMs2` pulls `su` down and the kick turns off. A planted test fault rewires the kick line, so these three lines keep their nets and their place in the file.
+
+Six 8/2 um PMOS outputs on `vp` source the reference current into the `ib` pin of each block (signal preamp, dummy preamp, integrator_a, integrator_b, canceller, restorer).
 
 | Pin | Use |
 |---|---|
@@ -16,16 +20,60 @@ Six 8/2 um PMOS outputs on `vp` source the reference current into the `ib` pin o
 | ib_rest | restorer |
 | vdd, vss | supply |
 
+## Operating point
+
+From a bench with the generator alone and a 6/1 um NMOS diode on each output (scratch deck, nominal models). Margin is |V_DS| - V_DSsat.
+
+| Corner | Output current | Least core margin | `XMnc` | `XMn2` |
+|---|---|---|---|---|
+| typ | 10.15 uA | 102 mV, `XMnc` | 102 mV | 129 mV |
+| slow | 7.20 uA | 83 mV, `XMnc` | 83 mV | 99 mV |
+| ffhot_low | 13.82 uA | -99 mV, `XMnc` | -99 mV | 129 mV |
+| fast | 14.14 uA | 75 mV, `XMcd` | 107 mV | 168 mV |
+| sscold_bcs | 9.41 uA | 34 mV, `XMnc` | 34 mV | 106 mV |
+
+At ffhot_low the cascode runs in triode, because the core current (and with it the drop across `XRc`) is highest there while the supply is at 1.08 V. The generator still delivers its current, and only the supply rejection at that corner falls back towards the value without the cascode (`vp` error -32 dB instead of -42 dB). ffhot_low is not a corner of the supply rejection row. No device of the generator is in the signal path.
+
+Start-up (startup deck, 1 us ramp) settles in 0.32 us at slow and 0.08 us at fast. With the planted fault (kick on `vn`) the same deck at slow never settles (20 us), as it must.
+
 ## Supply rejection
 
-With the supply fed to the generator alone (psrr_blocks, nominal, slow), `vp` follows vdd with an error of -29.4 dB at 1 MHz, flat to 100 MHz. That error is resistive: it comes from the finite output conductance in the core loop, not from the gate capacitance, which the cmim already covers. Every output then moves its current by gm times that error, and the `ib` pins of the blocks move by -31 to -35 dB (volts per volt of supply). Each block turns the current change into a common-mode step at its output (about -20 dB at the integrator and canceller outputs), and mismatch in the blocks converts that into the bias entry.
+With the supply fed to the generator alone, `vp` follows vdd with the following error (psrr_blocks circuit, nominal, slow):
 
-| Corner | bias_db, worst of 20 samples, round-2 preamp | bias_db, worst of 20 samples, round-3 preamp | Deck |
-|---|---|---|---|
-| typ | -34.8 dB | -33.4 dB | psrr_blocks, diagnostics config, 20 samples |
-| slow | -31.7 dB | -29.8 dB | same |
-| fast | -33.6 dB | -33.4 dB | same |
+| Frequency | Before the cascode | With cascode and gate caps |
+|---|---|---|
+| 1 MHz | -29.4 dB | -42.2 dB |
+| 10 MHz | -29.0 dB | -40.7 dB |
+| 40 MHz | -28.4 dB | -40.3 dB |
 
-The generator is the same in both columns. The preamp was being changed during this round, and a change in any block reorders the mismatch draws of every block after it, so single worst samples move by several dB between runs.
+The low-frequency part came from the gds of `XMn2` (4.7 uS at 7.3 uA, degenerated by about 3.4), which the loop raised further. The flat part above a few MHz is the capacitive divider at `vp` between the gate capacitance to vdd and the drain capacitance of the outputs and of `XMnc`, and the 50 um cmim sets it now. Every output moves its current by gm times that error, each block turns the current change into a common-mode step at its output, and mismatch in the blocks converts that into the bias entry.
 
-The generator was not changed in this round. The next step is a cascode on the core mirror (`XMp1` and `XMn2`), so that `vp` follows vdd to about -50 dB, together with an RC filter on the mirror gates in each receiving block. The start-up lines stay as they are.
+| Corner | bias_db, worst of 20 samples, before | bias_db, worst of 20 samples, now |
+|---|---|---|
+| typ | -33.4 dB | -42.1 dB |
+| slow | -29.8 dB | -41.0 dB |
+| fast | -33.4 dB | -39.0 dB |
+
+These come from psrr_blocks with the diagnostics config and 20 samples. The channel psrr deck with the same 20 samples reads 19.4 dB worst at slow and 17.6 dB at typ, against 16.9 and 17.7 dB before. Its worst samples are set by the integrator, canceller and restorer entries, not by the generator. A change in any block reorders the mismatch draws of every block after it, and the generator is the first cell, so single samples of the other entries move by several dB between these runs.
+
+Trials on the generator:
+
+| Change | Result | Kept |
+|---|---|---|
+| `XMp1`/`XMp2` at 32/8 um | `vp` error -30.7 dB (slow), core current 10.7 uA | no |
+| `XMn1`/`XMn2` at 12/6 and 48/6 um | `vp` -30.1 dB, and at slow `su` sat at 0.23 V, so the kick stayed partly on | no |
+| `XMnc` gate from a 1/5 um diode alone | `XMo7` and `XMnc` in triode at ffhot_low, because the weak diode's V_GS grows with the current | no |
+| cascode gate from V_GS of `XMcd` plus 100 um of rppd | `XMn2` in triode at every corner | no |
+| PMOS mirror and outputs at 24/2 um, 130 um of rppd | margins better balanced at ffhot_low (`XMnc` 61 mV) but the output current moved more with vdd (-11.6 dB/V at slow against -16.3), since output gds grew with W | no |
+| cascode, 150 um of rppd, `vp` cap 10 um square | `vp` error -39 dB at 1 MHz, but -29 dB from 10 MHz on; bias entry at slow -31.7 dB worst | no |
+| the same with a 30 um square on `vp` and a 20 um square on `vn` | bias entry at slow -37.9 dB worst, -43.6 dB rms (was -29.8 and -35.7) | no |
+| 50 um square on `vp`, 30 um square on `vn` | kept, with `XRs` at 46 um and `XRc` at 145 um | yes |
+
+The channel figures at typ did not move with the generator (pulse, noise, zin and power decks): gain 3.15 mV/fC (3.19 before), peaking 9.75 ns (9.73), ENC 1761 e (1760), Zin 281 to 292 ohm (280 to 292), power 7.85 mW (7.90).
+
+What is left of the entry is the output PMOS gds (about 4%/V of the current) and the `XMp1` gds, which a PMOS cascode on the mirror and the outputs would remove. The `ib` node of each block filters the current error above a few MHz, so the remaining entry comes mostly from 1 to 10 MHz.
+
+## Design failures
+
+- `vp` followed vdd at -29 dB, which moved every reference current by about 40%/V at slow. Cause: the drain of `XMn2` follows vdd through `vp`, and the NMOS at L = 2 um has gm/gds near 36. Fix: the NMOS cascode `XMnc` with a V_GS-plus-rppd gate bias, and caps on `vp` and `vn` for the range above a few MHz.
+- Lengthening the NMOS core lowered `vn` until `XMs2` could no longer hold `su` low at slow, and the start-up kick stayed partly on. The core kept L = 2 um.

@@ -114,6 +114,7 @@ Trials that were not kept:
 | 2.4 to 3.75 pF from the CM tap to vss | Peak moved from 40 MHz down to 15 to 25 MHz | No gain at the peak |
 | cmim from `pc` to vdd | Phase margin fell | |
 | CMFB at five times the current, controlled loads 72/0.7 um (integrator_a 62/0.6 um) | CMFB crossover 65 to 90 MHz, phase margin 63 to 76 deg (integrator_cmfb, four corners). Output CM at 40 MHz -8.2 dB instead of -2.5 dB (slow), with the peak moved to 100 MHz, and -8.3 dB flat below 10 MHz. At fast, integrator_a's worst sample went from -17.4 to -27.2 dB and its rms over 20 samples from -22.7 to -32.0 dB (psrr_blocks). integrator_b went from -17.3 to -20.4 dB. | The channel psrr (20 samples, typ) read the same in 19 samples within 1 dB and fell in one from 17.7 to 12.8 dB, a sample where the restorer's loop sits near the end of its range. Slow did not improve. Supply current 1.77 mA instead of 1.46 mA. |
+| NMOS cascode (12/0.5 um, gate on `vref`) between `pf` and `XMbp` in both integrators | `pf` error at 1 MHz -39 dB instead of -27 dB, and the integrator_a output CM -17.9 dB instead of -9.0 dB at 1 MHz (psrr_blocks circuit, nominal, slow). From 10 MHz on `pf` is back at -28 dB and `vref` at -16 dB, and the CM peak at 40 MHz stays at -1.6 dB. | The entry is the largest output over frequency, and that sits at the 40 MHz CM peak, which did not move. The cascode source follows `vref`, which itself follows vdd at high frequency. |
 
 What would close the entries is a lower CM impedance at the outputs and tails with higher impedance, not only a faster loop. That means cascoded or longer tails in integrator_b and a load structure whose CM is referred to vss, checked against the headroom at slow.
 
