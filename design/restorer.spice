@@ -15,7 +15,10 @@ XM1 outn inp tail vdd sg13_lv_pmos w=80u l=0.2u ng=8
 XM2 outp inn tail vdd sg13_lv_pmos w=80u l=0.2u ng=8
 XRLP outp vx vss rppd w=2u l=15.7u
 XRLN outn vx vss rppd w=2u l=15.7u
-XMX vx vx vss vss sg13_lv_nmos w=32u l=0.5u ng=4
+* The resistor under the diode restores the output CM that the larger feedback current takes away.
+* It sets the sense-stage CM as well (about 5 mV there per mV here), so trim it with restorer_dc.
+XMX vx vx vxs vss sg13_lv_nmos w=32u l=0.5u ng=4
+XRX vxs vss vss rppd w=4u l=9.7u
 XCLP outp vss cap_cmim w=17u l=17u
 XCLN outn vss cap_cmim w=17u l=17u
 
@@ -36,9 +39,10 @@ XRZ vz vzd vss rppd w=0.5u l=40u
 XMZ vzd vzd vss vss sg13_lv_nmos w=2u l=1u
 
 * SATURATING TRANSCONDUCTOR AND INTEGRATOR
-XMTA pa gp st vss sg13_lv_nmos w=4u l=1u
-XMTB pc gn st vss sg13_lv_nmos w=4u l=1u
-XMTT st ib vss vss sg13_lv_nmos w=1u l=2u
+XMTA pa gp st vss sg13_lv_nmos w=5u l=1u
+XMTB pc gn st vss sg13_lv_nmos w=5u l=1u
+* L = 4 um keeps the tail current from creeping up as st follows the higher gate, which would widen the zone.
+XMTT st ib vss vss sg13_lv_nmos w=1.6u l=4u
 XMPA pa pa vdd vdd sg13_lv_pmos w=6u l=1u
 XMPC pc pc vdd vdd sg13_lv_pmos w=6u l=1u
 XMPO ci pa vdd vdd sg13_lv_pmos w=6u l=1u
@@ -46,18 +50,26 @@ XMPD nd pc vdd vdd sg13_lv_pmos w=6u l=1u
 XMND nd nd vss vss sg13_lv_nmos w=0.6u l=2u
 XMNO ci nd vss vss sg13_lv_nmos w=0.6u l=2u
 * C_I returns to vr, not vss, so any movement of vr reaches both feedback gates alike.
-XCI ci vr cap_cmim w=35u l=35u
+XCI ci vr cap_cmim w=46u l=46u
 
 * BASELINE REFERENCE
-XMRS vr pb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
-XMRD vr vr vrs vss sg13_lv_nmos w=4u l=1u
-XRR vrs vss vss rppd w=1u l=24u
+* XMRC copies XMF1 and takes its current out of the vr diode, so vr moves
+* against ci and XMF2 mirrors XMF1 around the rest point. The two sinks then draw nearly the same total
+* current, and the correction range is that total in either direction. The replicas run at full size
+* because the integrator current flows through the vr diode, and with the sinks unequal its impedance
+* puts a right-half-plane zero into the loop.
+XMRS vr pl vdd vdd sg13_lv_pmos w=128u l=1u ng=16
+XMRD vr vr vrs vss sg13_lv_nmos w=16u l=0.5u ng=4
+XRR vrs vss vss rppd w=1u l=8u
+XMRC vr ci vrc vss sg13_lv_nmos w=16u l=0.5u ng=4
+XRRC vrc vss vss rppd w=1u l=8u
 XCR vr vss cap_cmim w=10u l=10u
 
 * FEEDBACK PAIR
-XMF1 outp ci fp vss sg13_lv_nmos w=8u l=1u
-XMF2 outn vr fn vss sg13_lv_nmos w=8u l=1u
-XRFP fp vss vss rppd w=1u l=12u
-XRFN fn vss vss rppd w=1u l=12u
+* L = 0.5 um keeps the gate capacitance on ci small next to C_I, so ci follows vr when vdd moves it.
+XMF1 outp ci fp vss sg13_lv_nmos w=16u l=0.5u ng=4
+XMF2 outn vr fn vss sg13_lv_nmos w=16u l=0.5u ng=4
+XRFP fp vss vss rppd w=1u l=8u
+XRFN fn vss vss rppd w=1u l=8u
 
 .ends restorer

@@ -4,9 +4,11 @@ Design review
 The channel plan was reviewed once before any circuit was designed. Three reviewers took one class of
 failure each (normal operation; limits, errors and mode changes; the budgets), worked cases with ideal
 transfer functions and the kit's published figures, and simulated no transistor circuit. A second read of
-the plan and the specification added cases S1 to S3. The table keeps each case that held, its severity, the
-fix and the run that covers it. Results name the run that made them; a case whose run has not been made
-says so.
+the plan and the specification added cases S1 to S3. The first transistor cut changed the plan
+(doc/architecture_changes.md), and those changes went through the same kind of review, by a reviewer who
+got only the specification, the plan and the changes. It found C1 to C4, worked with ideal transfer
+functions. The table keeps each case that held, its severity, the fix and the run that covers it, with
+the run's result.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +109,33 @@ says so.
      - No regulator is built yet. If one is added, its loop joins the loops bench and its output the
        startup bench.
      - not built
+   * - C1
+     - Uncascoded PMOS loads in both integrators, with the restorer's gain of 3 raising the gain behind
+       integrator_a to about 32 dB at 40 MHz. At 2 to 4% mismatch the integrators' supply entries reach
+       -45 to -39 dB, and the sum of the entries misses 35 dB. The centre-tapped load also leaves the
+       integrator outputs' common mode to follow vdd above the CMFB bandwidth.
+     - binding row psrr
+     - Not fixed. The row stays on the pending list with its attempts. A quiet local rail for the
+       integrator loads, or lower output levels that leave room for cascodes, is the next attempt.
+     - psrr bench with 20 samples; psrr_blocks with 20 samples (make review)
+   * - C2
+     - The restorer loop's 20 to 32 ns time constant leaves the stored baseline visible 100 ns after the
+       peak, so the trimmed channel residual at slow rises toward the 2.5% limit for wider zones.
+     - margin on residual_trimmed
+     - Not changed yet. The trim bench holds the row at every corner.
+     - trim bench at slow
+   * - C3
+     - integrator_b's poles (2.74 and 1.02 ns) and the slower restorer loop move the slow corner's peaking
+       time to within about 0.1 to 0.4 ns of the 12 ns limit once parasitics are counted.
+     - margin on peak_time
+     - Not changed yet. The trim bench holds the row at every corner, and make crossings runs it with
+       best-case passives at slow and cold.
+     - trim bench at slow; make crossings
+   * - C4
+     - integrator_a's inputs reach their bias only through 5.8 Mohm after power-up. With the kit's spread
+       of rhigh times cmim the time constant is 10 to 28 us, so the channel needs 45 to 120 us to settle
+       after power-up, which no bench shows.
+     - channel start-up (no row)
+     - Not fixed. A precharge across each coupling resistor during start-up is the suggested fix. Listed
+       in signoff/pending.
+     - not run

@@ -128,6 +128,10 @@ let xmrd_vsat = @n.xr.xmrd.nsg13_lv_nmos[vsat]
 if xmrd_vsat < vsat_min
   let vsat_min = xmrd_vsat
 end
+let xmrc_vsat = @n.xr.xmrc.nsg13_lv_nmos[vsat]
+if xmrc_vsat < vsat_min
+  let vsat_min = xmrc_vsat
+end
 let xmf1_vsat = @n.xr.xmf1.nsg13_lv_nmos[vsat]
 if xmf1_vsat < vsat_min
   let vsat_min = xmf1_vsat
@@ -136,7 +140,7 @@ let xmf2_vsat = @n.xr.xmf2.nsg13_lv_nmos[vsat]
 if xmf2_vsat < vsat_min
   let vsat_min = xmf2_vsat
 end
-print xmb0_vsat xmb1_vsat xmb2_vsat xmp0_vsat xmp1_vsat xmt_vsat xm1_vsat xm2_vsat xmx_vsat xmg1_vsat xmg2_vsat xmglp_vsat xmgln_vsat xmz_vsat xmta_vsat xmtb_vsat xmtt_vsat xmpa_vsat xmpc_vsat xmpo_vsat xmpd_vsat xmnd_vsat xmno_vsat xmrs_vsat xmrd_vsat xmf1_vsat xmf2_vsat
+print xmb0_vsat xmb1_vsat xmb2_vsat xmp0_vsat xmp1_vsat xmt_vsat xm1_vsat xm2_vsat xmx_vsat xmg1_vsat xmg2_vsat xmglp_vsat xmgln_vsat xmz_vsat xmta_vsat xmtb_vsat xmtt_vsat xmpa_vsat xmpc_vsat xmpo_vsat xmpd_vsat xmnd_vsat xmno_vsat xmrs_vsat xmrd_vsat xmrc_vsat xmf1_vsat xmf2_vsat
 let restorer_vsat_min_v = vsat_min
 print restorer_vsat_min_v
 .endc
