@@ -11,14 +11,14 @@ else
 SIM_CORNERS := $(CORNER)
 endif
 
-.PHONY: sim test pytest signoff logs results crossings dc-table review layout model datasheet clean
+.PHONY: sim test pytest signoff logs results plots crossings dc-table review layout model datasheet clean
 
 # CHANNEL AT 25 FC
 sim:
 	@for corner in $(SIM_CORNERS); do \
 	  signoff sim $(CONFIG) pulse --corner $$corner || exit 1; \
 	  mkdir -p build/plots; \
-	  $(PYTHON) -m weytail.plots pulse $(SIM)/$$corner/pulse.dat build/plots/pulse_$$corner.png \
+	  $(PYTHON) -m weytail.plots build/plots/pulse_$$corner.png $$corner=$(SIM)/$$corner/pulse.dat \
 	    --title "25 fC at $$corner, code 4 (schematic)" || exit 1; \
 	  echo "plot: build/plots/pulse_$$corner.png"; \
 	done
@@ -42,6 +42,14 @@ logs:
 RUN ?= signoff run signoff/weytail.toml
 results:
 	$(PYTHON) -m weytail.results build/signoff/weytail/spec/table.md "$(RUN)" > doc/results.md
+
+# PLOT FOR THE DOCUMENTS
+plots:
+	@for corner in typ slow fast; do signoff sim $(CONFIG) pulse --corner $$corner || exit 1; \
+	  mkdir -p build/plots/$$corner; cp $(SIM)/$$corner/pulse.dat build/plots/$$corner/; done
+	$(PYTHON) -m weytail.plots doc/plots/pulse_corners.png typ=build/plots/typ/pulse.dat \
+	  slow=build/plots/slow/pulse.dat fast=build/plots/fast/pulse.dat \
+	  --title "25 fC hit, code 4, schematic (make plots)"
 
 # OUTSIDE CI
 # Each target keeps what signoff printed under build/records/, failures too.

@@ -37,14 +37,19 @@ def devices(root=ROOT):
     return found
 
 
+# The channel's own pins are nets of the test bed, so they are read by the bed's names.
+PINS = {"in": "xbed.in", "in_dummy": "xbed.in_dummy", "outp": "outp", "outn": "outn"}
+SKIPPED = {"vdd", "vss", "0", "trim0", "trim1", "trim2"}
+
+
 def nets(root=ROOT):
-    """Nets of the channel's top level."""
+    """(name, ngspice node) of the channel's top-level nets."""
     names = set()
     for line in (root / "design" / "channel.spice").read_text().splitlines():
         match = INSTANCE.match(line)
         if match and "cparasitic" not in line:
             names.update(word.lower() for word in match[2].split()[:-1])
-    return sorted(names - {"vdd", "vss", "0"})
+    return [(name, PINS.get(name, f"xbed.xchan.{name}")) for name in sorted(names - SKIPPED)]
 
 
 def deck(header, netlist, found, net_names, root=ROOT):
@@ -52,8 +57,8 @@ def deck(header, netlist, found, net_names, root=ROOT):
              f".include {root}/design/channel.spice", f".include {root}/benches/lib/fixtures.spice",
              ".param code=4", "Vsupply supply 0 {vdd}", "Xbed near pad supply outp outn 0 testbed",
              ".control", "optran 1 1 1 0 1n 0", "op"]
-    for net in net_names:
-        lines.append(f'echo "net {net} $&v(xbed.xchan.{net})"')
+    for net, node in net_names:
+        lines.append(f'echo "net {net} $&v({node})"')
     for path, model in found:
         device = f"@n.xbed.xchan.{path}.n{model}"
         lines.append(f"let margin = abs({device}[vds]) - abs({device}[vdss])")
