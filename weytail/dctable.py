@@ -6,15 +6,12 @@ Run by signoff as a command bench (the deck includes $SIGNOFF_HEADER and $SIGNOF
 $SIGNOFF_DIR). Prints the least margin as a figure and writes one row a device to the CSV file.
 """
 
-import argparse
 import csv
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from . import logscan
+from . import command
 
 ROOT = Path(__file__).resolve().parents[1]
 MOS = re.compile(r"^(x\S+)\s+.*\b(sg13_lv_nmos|sg13_lv_pmos)\b", re.IGNORECASE)
@@ -77,26 +74,20 @@ def parse(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="weytail.dctable")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser = command.parser("weytail.dctable")
     parser.add_argument("--csv", default="dc_table.csv")
     args = parser.parse_args(argv)
-    if not args.header or not args.netlist:
-        print("weytail.dctable: needs SIGNOFF_HEADER and SIGNOFF_NETLIST (or --header, --netlist)", file=sys.stderr)
+    if problem := command.missing_inputs(args):
+        print(f"weytail.dctable: {problem}", file=sys.stderr)
         return 2
     folder = Path(args.dir)
     found, net_names = devices(), nets()
     (folder / "dc.sp").write_text(deck(Path(args.header).resolve(), Path(args.netlist).resolve(), found, net_names))
-    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", "dc.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "dc.log").write_text(done.stdout + done.stderr)
-    lines = done.stdout.splitlines()
-    failed = [line for line in lines if line.lower().startswith(("error", "fatal"))] + logscan.scan(lines)[0]
-    levels, margins = parse(done.stdout)
-    if done.returncode != 0 or failed or len(margins) != len(found) or len(levels) != len(net_names):
-        print(f"weytail.dctable: operating point failed or incomplete ({len(margins)} of {len(found)} devices): "
-              f"{failed[:3]}; see {folder / 'dc.log'}", file=sys.stderr)
+    lines, failed = command.ngspice(folder, "dc.sp", "dc.log")
+    levels, margins = parse("\n".join(lines))
+    if failed or len(margins) != len(found) or len(levels) != len(net_names):
+        print(f"weytail.dctable: operating point failed or incomplete ({len(margins)} of {len(found)} devices, "
+              f"{len(levels)} of {len(net_names)} nets): {failed[:3]}; see {folder / 'dc.log'}", file=sys.stderr)
         return 1
     with open(folder / args.csv, "w", newline="") as handle:
         writer = csv.writer(handle)

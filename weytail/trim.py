@@ -7,13 +7,10 @@ Run by signoff as a command bench: the deck includes $SIGNOFF_HEADER and $SIGNOF
 $SIGNOFF_DIR. Prints 'name = value' lines; exits non-zero when a simulation or a record fails.
 """
 
-import argparse
-import os
-import subprocess
 import sys
 from pathlib import Path
 
-from . import logscan, measure
+from . import command, measure
 
 HIT_START = 20e-9
 CHARGE = "25f"
@@ -62,29 +59,21 @@ def search(folder, codes, start=HIT_START):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="weytail.trim")
+    parser = command.parser("weytail.trim")
     parser.add_argument("--codes", type=int, nargs="+", default=list(range(8)))
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--root", default=Path(__file__).resolve().parents[1], help="the project's root")
     args = parser.parse_args(argv)
-    if not args.header or not args.netlist:
-        print("weytail.trim: needs SIGNOFF_HEADER and SIGNOFF_NETLIST (or --header, --netlist)", file=sys.stderr)
+    if problem := command.missing_inputs(args):
+        print(f"weytail.trim: {problem}", file=sys.stderr)
         return 2
     folder = Path(args.dir)
     deck = folder / "trim.sp"
     deck.write_text(DECK.format(charge=CHARGE, start=f"{HIT_START * 1e9:g}n", header=Path(args.header).resolve(),
-                                netlist=Path(args.netlist).resolve(), root=Path(args.root).resolve(), codes=" ".join(map(str, args.codes))))
-    with open(folder / "trim.log", "w") as log:
-        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "trim.log").read_text()
-    lines = text.splitlines()
-    failed = [line for line in lines if line.lower().startswith(("error", "fatal")) or "too small" in line]
-    failed += logscan.scan(lines)[0]
-    if done.returncode != 0 or failed:
-        print(f"weytail.trim: ngspice failed (exit {done.returncode}): {failed[:3]}; see {folder / 'trim.log'}",
-              file=sys.stderr)
+                                netlist=Path(args.netlist).resolve(), root=Path(args.root).resolve(),
+                                codes=" ".join(map(str, args.codes))))
+    _, failed = command.ngspice(folder, deck.name, "trim.log")
+    if failed:
+        print(f"weytail.trim: ngspice failed: {failed[:3]}; see {folder / 'trim.log'}", file=sys.stderr)
         return 1
     try:
         rms, chosen, residual, peak_time = search(folder, args.codes)
