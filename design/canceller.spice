@@ -4,6 +4,7 @@
 XMB0 ib ib vss vss sg13_lv_nmos w=6u l=1u
 XMB1 pb ib vss vss sg13_lv_nmos w=6u l=1u
 XMP0 pb pb vdd vdd sg13_lv_pmos w=10u l=1u
+XCPB pb vdd cap_cmim w=40u l=40u                  ; holds pb on vdd above 1 MHz
 
 * INPUT FOLLOWERS
 XMFP vdd inp fp vss sg13_lv_nmos w=16u l=0.3u ng=2
@@ -73,9 +74,13 @@ XR2N1 r2nc vss vss rhigh w=0.886u l=1.4498u
 XS2N1 r2nc t0b vss vss sg13_lv_nmos w=40u l=0.13u ng=7
 
 * PMOS PAIR
-XMT tail pc vdd vdd sg13_lv_pmos w=60u l=0.3u ng=6
-XM1 outn np tail vdd sg13_lv_pmos w=13u l=0.13u ng=4
-XM2 outp nn tail vdd sg13_lv_pmos w=13u l=0.13u ng=4
+XMT tail pc vdd vdd sg13_lv_pmos w=120u l=0.6u ng=12
+XM1 outn np tail nw sg13_lv_pmos w=13u l=0.13u ng=4
+XM2 outp nn tail nw sg13_lv_pmos w=13u l=0.13u ng=4
+* The pair's well sits on vdd through an RC filter (about 600 kHz). With the well on vdd itself,
+* the body effect of the two mismatched devices turned supply ripple into a differential output.
+XRNW vdd nw vss rhigh w=0.5u l=50u
+XCNW nw vss cap_cmim w=36u l=36u
 * Cross-coupled caps cancel the pair input capacitance, which would otherwise add to C1 in
 * the network pole.
 XCNP outp np cap_cmim w=3.35u l=3.35u
@@ -96,7 +101,7 @@ XMCR dr vref ctail ctail sg13_lv_pmos w=24u l=0.5u ng=2
 XMDC dc dc vss vss sg13_lv_nmos w=4u l=0.5u
 XMDR dr dr vss vss sg13_lv_nmos w=4u l=0.5u
 XMDM pc dc vss vss sg13_lv_nmos w=4u l=0.5u
-XMPC pc pc vdd vdd sg13_lv_pmos w=6u l=0.3u
+XMPC pc pc vdd vdd sg13_lv_pmos w=12u l=0.6u ng=2
 XCPC pc vdd cap_cmim w=50u l=50u                  ; dominant pole of the CMFB loop
 XMRF vref pb vdd vdd sg13_lv_pmos w=10u l=1u
 XRRF vref vss vss rppd w=1u l=96u

@@ -5,14 +5,20 @@
 XMB0 ib ib vss vss sg13_lv_nmos w=4u l=2u
 XMB1 pb ib vss vss sg13_lv_nmos w=4u l=2u
 XMB2 pl ib vss vss sg13_lv_nmos w=4u l=2u
-XMP0 pb pb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=2
+XMP0 pb pb vdd vdd sg13_lv_pmos w=12u l=1u
+* The tail's gate-drain overlap pulls pb away from vdd above a few MHz, and with an input offset
+* the extra tail current reaches the outputs differentially. The cap holds pb on vdd.
+XCPB pb vdd cap_cmim w=60u l=60u
 XMP1 pl pl vdd vdd sg13_lv_pmos w=16u l=1u ng=2
+XCPL pl vdd cap_cmim w=30u l=30u
 
 * MAIN PAIR
-* Bulk at vdd: the body effect lifts the tail, which the pair needs at ffhot_low.
-XMT tail pb vdd vdd sg13_lv_pmos w=272u l=0.5u ng=34
-XM1 outn inp tail vdd sg13_lv_pmos w=80u l=0.2u ng=8
-XM2 outp inn tail vdd sg13_lv_pmos w=80u l=0.2u ng=8
+* The pair sits in its own well. This lowers the tail by about 45 mV, which XMT needs at ffhot_low,
+* where the canceller output sits at 0.41 V. XMT is long and narrow to keep its gds, its drain
+* junction and its share of the pb error small.
+XMT tail pb vdd vdd sg13_lv_pmos w=204u l=1u ng=17
+XM1 outn inp tail tail sg13_lv_pmos w=80u l=0.2u ng=8
+XM2 outp inn tail tail sg13_lv_pmos w=80u l=0.2u ng=8
 XRLP outp vx vss rppd w=2u l=15.7u
 XRLN outn vx vss rppd w=2u l=15.7u
 * The resistor under the diode restores the output CM that the larger feedback current takes away.

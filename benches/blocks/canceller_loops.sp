@@ -19,14 +19,14 @@ XWP outp 0 cparasitic c=20f
 XWN outn 0 cparasitic c=20f
 
 .control
-optran 0 0 0
+optran 1 1 1 0 1n 0
 op
 alter @v.xc.vprobe_cmfb[acmag]=1
 ac dec 20 10k 10g
 alter @v.xc.vprobe_cmfb[acmag]=0
 alter @i.xc.iprobe_cmfb[acmag]=1
 ac dec 20 10k 10g
-let tv = -ac1.v(xc.cm)/ac1.v(xc.cmg)
+let tv = -ac1.v(xc.cm)/ac1.v(xc.cmx)
 let ix = ac2.i(v.xc.vprobe_cmfb)
 let ti = -(1 + ix)/ix
 let loop = (tv*ti - 1)/(tv + ti + 2)

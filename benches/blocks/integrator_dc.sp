@@ -23,7 +23,7 @@ XClbn bn 0 cparasitic c=50f
 optran 1 1 1 0 1n 0
 op
 let supply_ma = -1000*i(vdd)
-print supply_ma v(xa.gp) v(xa.vb) v(ap) v(an) v(xa.vref) v(xb.sp) v(bp) v(bn) v(xb.vref)
+print supply_ma v(xa.gp) v(xa.vb) v(iba) v(ap) v(an) v(xa.vref) v(xb.sp) v(bp) v(bn) v(xb.vref)
 echo "dev xa.XMb $&@n.xa.xmb.nsg13_lv_nmos[ids] $&@n.xa.xmb.nsg13_lv_nmos[vds] $&@n.xa.xmb.nsg13_lv_nmos[vdss] $&@n.xa.xmb.nsg13_lv_nmos[gm] $&@n.xa.xmb.nsg13_lv_nmos[gds]"
 echo "dev xa.XMbp $&@n.xa.xmbp.nsg13_lv_nmos[ids] $&@n.xa.xmbp.nsg13_lv_nmos[vds] $&@n.xa.xmbp.nsg13_lv_nmos[vdss] $&@n.xa.xmbp.nsg13_lv_nmos[gm] $&@n.xa.xmbp.nsg13_lv_nmos[gds]"
 echo "dev xa.XMpf $&@n.xa.xmpf.nsg13_lv_pmos[ids] $&@n.xa.xmpf.nsg13_lv_pmos[vds] $&@n.xa.xmpf.nsg13_lv_pmos[vdss] $&@n.xa.xmpf.nsg13_lv_pmos[gm] $&@n.xa.xmpf.nsg13_lv_pmos[gds]"
@@ -38,6 +38,7 @@ echo "dev xa.XMlfn $&@n.xa.xmlfn.nsg13_lv_pmos[ids] $&@n.xa.xmlfn.nsg13_lv_pmos[
 echo "dev xa.XMlcp $&@n.xa.xmlcp.nsg13_lv_pmos[ids] $&@n.xa.xmlcp.nsg13_lv_pmos[vds] $&@n.xa.xmlcp.nsg13_lv_pmos[vdss] $&@n.xa.xmlcp.nsg13_lv_pmos[gm] $&@n.xa.xmlcp.nsg13_lv_pmos[gds]"
 echo "dev xa.XMlcn $&@n.xa.xmlcn.nsg13_lv_pmos[ids] $&@n.xa.xmlcn.nsg13_lv_pmos[vds] $&@n.xa.xmlcn.nsg13_lv_pmos[vdss] $&@n.xa.xmlcn.nsg13_lv_pmos[gm] $&@n.xa.xmlcn.nsg13_lv_pmos[gds]"
 echo "dev xa.XMvr $&@n.xa.xmvr.nsg13_lv_pmos[ids] $&@n.xa.xmvr.nsg13_lv_pmos[vds] $&@n.xa.xmvr.nsg13_lv_pmos[vdss] $&@n.xa.xmvr.nsg13_lv_pmos[gm] $&@n.xa.xmvr.nsg13_lv_pmos[gds]"
+echo "dev xa.XMbc $&@n.xa.xmbc.nsg13_lv_nmos[ids] $&@n.xa.xmbc.nsg13_lv_nmos[vds] $&@n.xa.xmbc.nsg13_lv_nmos[vdss] $&@n.xa.xmbc.nsg13_lv_nmos[gm] $&@n.xa.xmbc.nsg13_lv_nmos[gds]"
 echo "dev xa.XMvrd $&@n.xa.xmvrd.nsg13_lv_nmos[ids] $&@n.xa.xmvrd.nsg13_lv_nmos[vds] $&@n.xa.xmvrd.nsg13_lv_nmos[vdss] $&@n.xa.xmvrd.nsg13_lv_nmos[gm] $&@n.xa.xmvrd.nsg13_lv_nmos[gds]"
 echo "dev xa.XMca $&@n.xa.xmca.nsg13_lv_nmos[ids] $&@n.xa.xmca.nsg13_lv_nmos[vds] $&@n.xa.xmca.nsg13_lv_nmos[vdss] $&@n.xa.xmca.nsg13_lv_nmos[gm] $&@n.xa.xmca.nsg13_lv_nmos[gds]"
 echo "dev xa.XMcb $&@n.xa.xmcb.nsg13_lv_nmos[ids] $&@n.xa.xmcb.nsg13_lv_nmos[vds] $&@n.xa.xmcb.nsg13_lv_nmos[vdss] $&@n.xa.xmcb.nsg13_lv_nmos[gm] $&@n.xa.xmcb.nsg13_lv_nmos[gds]"
@@ -56,6 +57,7 @@ echo "dev xb.XMlfn $&@n.xb.xmlfn.nsg13_lv_pmos[ids] $&@n.xb.xmlfn.nsg13_lv_pmos[
 echo "dev xb.XMlcp $&@n.xb.xmlcp.nsg13_lv_pmos[ids] $&@n.xb.xmlcp.nsg13_lv_pmos[vds] $&@n.xb.xmlcp.nsg13_lv_pmos[vdss] $&@n.xb.xmlcp.nsg13_lv_pmos[gm] $&@n.xb.xmlcp.nsg13_lv_pmos[gds]"
 echo "dev xb.XMlcn $&@n.xb.xmlcn.nsg13_lv_pmos[ids] $&@n.xb.xmlcn.nsg13_lv_pmos[vds] $&@n.xb.xmlcn.nsg13_lv_pmos[vdss] $&@n.xb.xmlcn.nsg13_lv_pmos[gm] $&@n.xb.xmlcn.nsg13_lv_pmos[gds]"
 echo "dev xb.XMvr $&@n.xb.xmvr.nsg13_lv_pmos[ids] $&@n.xb.xmvr.nsg13_lv_pmos[vds] $&@n.xb.xmvr.nsg13_lv_pmos[vdss] $&@n.xb.xmvr.nsg13_lv_pmos[gm] $&@n.xb.xmvr.nsg13_lv_pmos[gds]"
+echo "dev xb.XMbc $&@n.xb.xmbc.nsg13_lv_nmos[ids] $&@n.xb.xmbc.nsg13_lv_nmos[vds] $&@n.xb.xmbc.nsg13_lv_nmos[vdss] $&@n.xb.xmbc.nsg13_lv_nmos[gm] $&@n.xb.xmbc.nsg13_lv_nmos[gds]"
 echo "dev xb.XMvrd $&@n.xb.xmvrd.nsg13_lv_nmos[ids] $&@n.xb.xmvrd.nsg13_lv_nmos[vds] $&@n.xb.xmvrd.nsg13_lv_nmos[vdss] $&@n.xb.xmvrd.nsg13_lv_nmos[gm] $&@n.xb.xmvrd.nsg13_lv_nmos[gds]"
 echo "dev xb.XMca $&@n.xb.xmca.nsg13_lv_nmos[ids] $&@n.xb.xmca.nsg13_lv_nmos[vds] $&@n.xb.xmca.nsg13_lv_nmos[vdss] $&@n.xb.xmca.nsg13_lv_nmos[gm] $&@n.xb.xmca.nsg13_lv_nmos[gds]"
 echo "dev xb.XMcb $&@n.xb.xmcb.nsg13_lv_nmos[ids] $&@n.xb.xmcb.nsg13_lv_nmos[vds] $&@n.xb.xmcb.nsg13_lv_nmos[vdss] $&@n.xb.xmcb.nsg13_lv_nmos[gm] $&@n.xb.xmcb.nsg13_lv_nmos[gds]"

@@ -5,7 +5,8 @@ restorer baseline loop gain, Tian's method, differential injection
 * SUPPLY, BIAS, INPUT
 Vdd vdd 0 {vdd}
 Iib vdd ib 10u
-Vcm cmi 0 0.33
+* The canceller output CM as the channel gives it (0.24 V at slow, 0.35 V at typ, 0.41 V at ffhot_low, 0.46 V at fast).
+Bcm cmi 0 V = 0.0504 + 0.00136*temper + 0.225*{vdd}
 Rsp cmi inp 5k
 Rsn cmi inn 5k
 

@@ -15,9 +15,9 @@ R2 is drawn 0.886 um wide so that its contact share equals that of R1, which kee
 
 Each segment is bypassed by an NMOS switch (L 0.13 um) whose gate comes from one inverter per trim bit, so a segment is in the path when its bit is 1. The R2 segments sit at the vss end. The R1 segments sit at the follower end, below 0.3 V at slow (`fp` = 0.25 V). We did not put them at the network node as the plan suggests, because the junction and channel capacitance of the closed switches (about 100 fF) would then load the network node and lower the gain above the zero by several percent. The widest switch is outermost in both arrays (R1: 56, 28, 14 um; R2: 40, 20, 10 um).
 
-The network node (0.11 V at typ) drives a PMOS pair (13/0.13 um, bulk at vdd) with 5.8 kohm rppd loads to vss and 120 uA of tail current. The pair gain is set to 3.0 rather than 2.5 to make up for the follower gain of 0.83, so the whole block gives 0.90 at DC and 2.41 at 20 MHz. Two cross-coupled 17 fF cmim caps (output to the opposite-phase network node) cancel the pair input capacitance, which would otherwise add to C1 in the pole.
+The network node (0.11 V at typ) drives a PMOS pair (13/0.13 um) with 5.8 kohm rppd loads to vss and 120 uA of tail current from a 120/0.6 um source. The pair's well is tied to vdd through a 136 kohm rhigh and held to vss by a 36 um square cmim (1.9 pF), so it sits at vdd at DC and stays quiet above about 600 kHz. The pair gain is set to 3.0 rather than 2.5 to make up for the follower gain of 0.83, so the whole block gives 0.90 at DC and 2.41 at 20 MHz. Two cross-coupled 17 fF cmim caps (output to the opposite-phase network node) cancel the pair input capacitance, which would otherwise add to C1 in the pole.
 
-The common mode is held by a CMFB that senses the outputs through two 40 kohm rppd resistors, compares the result with `vref` (a mirrored reference current in an rppd, 0.305 V) in a PMOS pair, and sets the whole tail current through an NMOS and a PMOS mirror. The loop probe is `Vprobe_cmfb`/`Iprobe_cmfb` between the sense node and the CMFB input gate.
+A 40 um square cmim (2.4 pF) holds `pb` on vdd. The common mode is held by a CMFB that senses the outputs through two 40 kohm rppd resistors, compares the result with `vref` (a mirrored reference current in an rppd, 0.305 V) in a PMOS pair, and sets the whole tail current through an NMOS and a PMOS mirror. The loop probe is `Vprobe_cmfb`/`Iprobe_cmfb` between the sense node and the CMFB input gate.
 
 The block draws 936 uA at typ (canceller_dc, typ).
 
@@ -53,14 +53,16 @@ AC at code 4 (canceller_ac):
 
 The 1% match is held at typ from the input (0.68%) and at the network node, and missed by 0.11% from the follower outputs to the output, where the pair is not exactly single-pole.
 
-CMFB loop, from the channel's loops bench (Tian's method) with the 3.75 pF pole capacitor on pc, code 4:
+CMFB loop, from the channel's loops bench (Tian's method) with the 3.75 pF pole capacitor on pc, code 4, and from canceller_loops (10 uA into `ib`):
 
-| Corner | Phase margin |
-|---|---|
-| typ | 72.2 deg |
-| slow | 80.5 deg |
-| fast | 65.6 deg |
-| ff, 85 C, 1.08 V | 75.2 deg |
+| Corner | loops (channel) | canceller_loops |
+|---|---|---|
+| typ | 71.5 deg | 71.8 deg |
+| slow | 79.0 deg | 67.7 deg |
+| fast | 65.8 deg | 76.2 deg |
+| ffhot_low | 73.3 deg | 83.5 deg |
+
+The two decks differ at slow and fast because the channel feeds the block 7.2 and 14.1 uA there.
 
 ## DC table
 
@@ -98,6 +100,37 @@ No single element dominates, so matching one of them gains little. A pair of 26/
 
 canceller_trim at typ now reads a largest zero error of 0.84% and a largest pole error of 1.24% (the restorer load has changed since the figures above).
 
+### Round 5: pair well and `pb`
+
+In the worst sample at slow (psrr_blocks, supply on the canceller only), the canceller's own output differential reached -35.5 dB while its network nodes differed by only -70 dB. Ideal sources for `vref` and the CMFB tail lowered the output CM from -14 to -24.5 dB at 1 MHz but left the differential at -36.7 dB. The path was the pair's bulk on vdd. The body effect of the two mismatched 0.13 um devices turns supply ripple into a differential current directly. Trials in that sample (restorer output, canc_db):
+
+| Trial | canc_db |
+|---|---|
+| Round-4 canceller | -24.4 dB |
+| Pair bulk on the tail | -38.4 dB |
+| Pair well on vdd through 544 kohm and 1.9 pF | -44.4 dB |
+
+Bulk on the tail costs about 45 mV of pair margin at ffhot_low, which the round-2 notes show the pair cannot give, so the well went on a filtered vdd. The next worst sample (slow, -28.3 dB, 25 mV of output offset) was limited by the output CM following vdd (-13.6 dB):
+
+| Trial (same sample) | canc_db | Kept |
+|---|---|---|
+| Ideal `vref` source (diagnostic) | -31.1 dB | |
+| Ideal `vref` and CMFB tail (diagnostic) | -33.1 dB | |
+| XMT 120/0.6 um, XMPC 12/0.6 um | -29.0 dB | yes |
+| 40 um square cmim from `pb` to vdd | -35.6 dB | yes |
+| Both | -36.5 dB | yes |
+| Both, with a 60 um square on `pb` | -36.5 dB | no |
+
+In the worst sample after that (slow, -34.8 dB, 22 mV of output offset), nothing tried moved it by more than 1.3 dB: ideal `vref` (-34.8 dB), ideal `vref` and CMFB tail (-35.0 dB), XMP0, XMCT and XMRF at L = 2 um (-34.4 dB), XMT 200/1 um (-35.7 dB), a 70 um square on `pc` (-36.1 dB), XMT 80/0.6 um (-33.7 dB). XMB1 at L = 2 or 4 um moved the output CM to 0.43 and 0.53 V, because its current no longer matched XMB0. None of these was kept.
+
+A larger pair (26/0.26 um) with the neutralisation caps scaled to 4.7 or 6.7 um squares moved the pair pole from 2.78 to 3.35 to 3.45 ns and the largest network pole error to 1.36% at typ and 4.53% at slow (canceller_trim), so it was not kept.
+
+| Run (20 samples, diagnostics config, same upstream blocks) | This canceller and restorer | Round-4 canceller and restorer |
+|---|---|---|
+| canc_db, worst (psrr_blocks), slow / typ / fast | -34.8 / -36.9 / -36.5 dB | -24.4 / -23.4 / -25.1 dB |
+
+canceller_dc, canceller_ac and canceller_trim read the same as before this change (smallest margins 0.168 V at typ, 0.130 V at slow, 0.079 V at ffhot_low, network zero and pole errors within 0.73% at slow).
+
 ## Design failures
 
 - The first segment order put the 4-unit R1 segment next to the follower and the widest switches next to the fixed part. The switch capacitance on nodes that an open segment isolates from the follower bent the response between the zero and the pole (2.8% low at 10 MHz, zero off by up to 1.3%). Fix: widest switch outermost, R1 segments at the follower end and R2 segments at the vss end.
@@ -106,4 +139,13 @@ canceller_trim at typ now reads a largest zero error of 0.84% and a largest pole
 - With its bulk tied to the tail the pair kept 0.025 V of margin at ffhot_low. Fix: bulk to vdd, which raises the tail by the body effect.
 - The CMFB tail had 0.003 V of margin at slow. Fix: CMFB input pair in its own well, longer devices.
 - The first CMFB read 105 deg of phase margin at block level, but the block deck had the sign of the current-injection ratio wrong. The channel's loops bench, whose formula is tested against a loop of known gain, read 36.6 deg at typ. Fix: 3.75 pF of cap_cmim from pc to vdd makes the mirror node the loop's dominant pole, and the block deck's formula is corrected.
-- With mismatch, the canceller turns the integrators' output CM into a differential signal at about -25 dB at fast, and its own entry reaches -25 dB (psrr_blocks, 20 samples). Cause: the follower, network and pair mismatches each convert CM at about -42 dB per 1%, and `vref` follows vdd through the `pb` mirror. Fix still open (a cascoded `pb` feed and less CM from the integrators).
+- With mismatch, the canceller turns the integrators' output CM into a differential signal at about -25 dB at fast (psrr_blocks, 20 samples). Cause: the follower, network and pair mismatches each convert CM at about -42 dB per 1%. Fix still open (less CM from the integrators).
+- The canceller's own supply entry reached -24 dB with mismatch. Cause: the pair's bulk on vdd (body effect of mismatched devices), then `pb` lagging vdd. Fix: pair well on a filtered vdd and a cap from `pb` to vdd (-34.8 dB worst at slow).
+- With 544 kohm in the well filter, the operating point failed in 1 of 20 mismatch samples in two runs (the restorer's `ci` node stopped converging). Fix: 136 kohm, with which both samples converge and canc_db is unchanged.
+- canceller_loops used `optran 0 0 0` and a node `cmg` that no longer exists. Fix: `optran 1 1 1 0 1n 0` and `cmx`.
+
+## Open items
+
+- canc_db is -34.8 dB in the worst sample at slow. What remains is the output CM following vdd (-15 to -20 dB from 1 to 25 MHz) times the offset of the canceller and of the restorer. A `pb` mirror with less gds (XMB1 at the same L as a longer XMB0) and an output CM reference that follows vdd less are the next steps.
+- The output offset reaches 46 mV in 1 of 20 samples (psrr_blocks, typ and fast, with the integrators at the end of round 5), which the restorer's supply entry follows. A larger pair needs the neutralisation and load caps retuned together (see the 26/0.26 um trial).
+- The output-referred trim errors (1.23% pole at typ, 2.37% at slow) are above 1% as before this round. The network node is within 0.73%.

@@ -2,7 +2,7 @@
 
 ## Design
 
-The input pair is PMOS (80/0.2 um each, about 100 uA each) because the canceller output sits at 0.31 to 0.35 V. Its bulk is tied to vdd. The body effect lifts the tail by about 50 mV, which the pair needs at ffhot_low, where both thresholds are lowest. Drains are `outn` (gate `inp`) and `outp` (gate `inn`), so the block is non-inverting. Each drain has a 2.0 kohm rppd load to `vx`, an NMOS diode (32/0.5 um), so the output CM is one NMOS V_GS plus the load drop. A 17 um square cmim on each output sets the 2.15 ns pole together with roughly 0.6 pF of device capacitance, the output_load fixture and 20 fF of wire.
+The input pair is PMOS (80/0.2 um each, about 100 uA each) because the canceller output sits low, at 0.24 V (slow) to 0.46 V (fast) in the channel. The pair sits in its own well with the bulk on the tail. The tail source XMT is 204/1 um in 17 fingers, mirrored from a 12/1 um diode on `pb`, and a 60 um square cmim (5.4 pF) holds `pb` on vdd. `pl` has a 30 um square (1.35 pF). Drains are `outn` (gate `inp`) and `outp` (gate `inn`), so the block is non-inverting. Each drain has a 2.0 kohm rppd load to `vx`, an NMOS diode (32/0.5 um), so the output CM is one NMOS V_GS plus the load drop. A 17 um square cmim on each output sets the 2.15 ns pole together with roughly 0.6 pF of device capacitance, the output_load fixture and 20 fF of wire.
 
 Baseline restoration:
 
@@ -15,9 +15,9 @@ C_I returns to `vr` rather than to vss. `vr` follows the supply through the outp
 
 The extra sink current lowers the load current by about 18 uA per side. A 0.65 kohm rppd (XRX) under the `vx` diode lifts `vx` by about 45 mV, so the output CM, and with it the sense-stage CM, stays where it was. The sense-stage CM moves about 5 mV per mV of output CM, and the transconductor margins at slow and ffhot_low leave little room, so XRX is trimmed with restorer_dc at all four corners.
 
-The loop probes `Vprobe_blr_p`/`_n` and `Iprobe_blr_p`/`_n` sit between each output and the sense-stage gate. The block draws 356 uA at typ (restorer_dc, typ).
+The loop probes `Vprobe_blr_p`/`_n` and `Iprobe_blr_p`/`_n` sit between each output and the sense-stage gate. The block draws 354 uA at typ (restorer_dc, typ).
 
-Benches drive the inputs at 0.33 V CM through 5 kohm and load the outputs with output_load and 20 fF of wire. restorer_ac opens the loop by making C_I 1 F, which ties `ci` to `vr` at every frequency of the sweep. restorer_zone holds `ci` at `vr` through a 0 V source and reads its current. restorer_supply puts 1 V of AC on vdd with ideal 10 uA into `ib`. restorer_range sweeps a differential input offset from zero in each direction with the loop closed and prints `range_mv`, the smaller of the two offsets up to which the output offset stays within 2 mV of its value at zero input.
+Benches drive the inputs through 5 kohm at the canceller output CM that the channel gives (psrr testbed operating point, code 4): 0.35 V at typ, 0.24 V at slow, 0.46 V at fast and 0.41 V at ffhot_low. A B source sets it from temperature and vdd, which tells the four corners apart. They load the outputs with output_load and 20 fF of wire. restorer_ac opens the loop by making C_I 1 F, which ties `ci` to `vr` at every frequency of the sweep. restorer_zone holds `ci` at `vr` through a 0 V source and reads its current. restorer_supply puts 1 V of AC on vdd with ideal 10 uA into `ib`. restorer_range sweeps a differential input offset from zero in each direction with the loop closed and prints `range_mv`, the smaller of the two offsets up to which the output offset stays within 2 mV of its value at zero input.
 
 ## Loop time constant
 
@@ -27,20 +27,20 @@ We set the loop crossover near 23 ns at typ (17.1 ns at slow, 31.7 ns at ffhot_l
 
 | Figure | Deck | typ | slow | fast | ffhot_low |
 |---|---|---|---|---|---|
-| Correction range (`range_mv`, + / - direction) | restorer_range | 57.5 mV (86.5 / 57.5) | 49.0 mV (67.5 / 49.0) | 62.0 mV (92.5 / 62.0) | 61.5 mV (81.5 / 61.5) |
-| Gain, loop open | restorer_ac | 2.95 | 3.41 | 2.58 | 2.46 |
-| Pole, loop open (-3 dB) | restorer_ac | 2.24 ns | 2.51 ns | 2.00 ns | 1.97 ns |
-| Sense-stage gain | restorer_ac | 11.8 | 13.5 | 10.0 | 9.8 |
-| Gain with the loop closed, 1 MHz | restorer_ac | 0.40 | 0.34 | 0.46 | 0.47 |
-| Gain with the loop closed, 20 MHz | restorer_ac | 3.81 | 4.83 | 3.12 | 2.93 |
-| Baseline loop DC gain | restorer_loops | 512 | 671 | 380 | 345 |
-| Baseline loop crossover | restorer_loops | 6.97 MHz (22.8 ns) | 9.30 MHz (17.1 ns) | 5.38 MHz (29.6 ns) | 5.02 MHz (31.7 ns) |
-| Baseline loop phase margin | restorer_loops | 69.4 deg | 63.6 deg | 73.7 deg | 74.6 deg |
-| zone_mv (90% of the current limit) | restorer_zone | 12.5 mV | 7.4 mV | 20.2 mV | 16.7 mV |
+| Correction range (`range_mv`, + / - direction) | restorer_range | 58.5 mV (86.5 / 58.5) | 49.5 mV (72.0 / 49.5) | 63.5 mV (91.0 / 63.5) | 63.0 mV (79.5 / 63.0) |
+| Gain, loop open | restorer_ac | 2.92 | 3.22 | 2.58 | 2.44 |
+| Pole, loop open (-3 dB) | restorer_ac | 2.24 ns | 2.45 ns | 2.00 ns | 1.97 ns |
+| Sense-stage gain | restorer_ac | 11.9 | 13.7 | 10.3 | 9.9 |
+| Gain with the loop closed, 1 MHz | restorer_ac | 0.39 | 0.34 | 0.43 | 0.46 |
+| Gain with the loop closed, 20 MHz | restorer_ac | 3.78 | 4.48 | 3.16 | 2.93 |
+| Baseline loop DC gain | restorer_loops | 516 | 655 | 398 | 352 |
+| Baseline loop crossover | restorer_loops | 7.04 MHz (22.6 ns) | 8.91 MHz (17.9 ns) | 5.69 MHz (28.0 ns) | 5.17 MHz (30.8 ns) |
+| Baseline loop phase margin | restorer_loops | 69.2 deg | 65.0 deg | 72.7 deg | 74.1 deg |
+| zone_mv (90% of the current limit) | restorer_zone | 12.1 mV | 7.9 mV | 17.0 mV | 15.7 mV |
 | Current limit | restorer_zone | 2.32 uA | 2.23 uA | 2.39 uA | 2.29 uA |
-| Differential output per volt on vdd, 1 to 100 MHz | restorer_supply | -64.1 dB | -62.6 dB | -65.1 dB | -64.6 dB |
-| Output CM per volt on vdd, 1 to 100 MHz | restorer_supply | -8.2 dB | -7.0 dB | -9.1 dB | -8.9 dB |
-| Block current | restorer_dc | 356 uA | 319 uA | 381 uA | 358 uA |
+| Differential output per volt on vdd, 1 to 100 MHz | restorer_supply | -67.7 dB | -66.9 dB | -68.2 dB | -67.7 dB |
+| Output CM per volt on vdd, 1 to 100 MHz | restorer_supply | -21.4 dB | -18.5 dB | -24.0 dB | -20.8 dB |
+| Block current | restorer_dc | 354 uA | 327 uA | 375 uA | 353 uA |
 
 The range is set by the sum of the sink currents, so it follows the reference current. With 7 uA into `ib` and the inputs at 0.24 V (what the channel gives the restorer at slow), restorer_range reads 44 mV at slow (the previous restorer read 13 mV there). With 7 and 14 uA at typ it reads 52 and 63.5 mV.
 
@@ -48,39 +48,42 @@ The phase margin depends on the offset being corrected. With the sinks unequal, 
 
 | Input offset | typ | slow | fast | ffhot_low |
 |---|---|---|---|---|
-| -40 mV | 67.5 deg | 58.1 deg | 73.1 deg | 73.8 deg |
-| -20 mV | 68.4 deg | 61.7 deg | 73.2 deg | 73.9 deg |
-| +20 mV | 71.4 deg | 67.1 deg | 75.0 deg | 76.0 deg |
-| +40 mV | 76.3 deg | 77.0 deg | 76.8 deg | 78.0 deg |
+| -40 mV | 67.2 deg | 61.3 deg | 71.7 deg | 73.1 deg |
+| +40 mV | 76.0 deg | 76.2 deg | 76.3 deg | 77.8 deg |
+
+With the old restorer at the same input levels, -40 mV read 59.9 deg at slow.
 
 The zone follows kT/q and the sense gain, so it is narrowest at slow (cold, high gain) and widest at fast. The transconductor tail (XMTT) is 1.6/4 um. At 1/2 um its current crept up by about 10% between the knee and the end of the sweep, which put the 90% point at 31 to 37 mV at fast.
 
 Channel figures at typ, with this restorer and with the previous one on the same upstream blocks:
 
-| Figure | Deck | This restorer | Previous restorer |
+| Figure | Deck | This restorer and canceller | Round-4 restorer and canceller |
 |---|---|---|---|
-| Gain | pulse | 3.11 mV/fC | 3.15 mV/fC |
-| Peaking time | pulse | 9.74 ns | 9.75 ns |
-| ENC | noise | 1771 e | 1761 e |
-| Supply rejection, no mismatch | psrr | 63.3 dB | 64.1 dB |
-| Power | power | 7.94 mW | |
+| Gain | pulse | 3.05 mV/fC | 3.11 mV/fC |
+| Peaking time | pulse | 9.71 ns | 9.74 ns |
+| ENC | noise | 1771 e | 1771 e |
+| Zin | zin | 281 to 292 ohm | 281 to 292 ohm |
+| Power | power | 7.94 mW | 7.94 mW |
+
+Both columns use the integrators of the start of round 5.
 
 ## DC table
 
-From restorer_dc, inputs at 0.33 V, 10 uA into `ib`.
+From restorer_dc, inputs at the channel level, 10 uA into `ib`.
 
 | Node | typ | slow | fast | ffhot_low |
 |---|---|---|---|---|
-| Output CM | 0.503 V | 0.555 V | 0.437 V | 0.417 V |
-| Pair tail | 0.833 V | 0.884 V | 0.776 V | 0.740 V |
-| `vx` | 0.405 V | 0.467 V | 0.338 V | 0.326 V |
-| Sense tail `sg` | 0.181 V | 0.172 V | 0.178 V | 0.166 V |
-| Sense output CM | 0.617 V | 0.786 V | 0.495 V | 0.517 V |
-| Transconductor tail `st` | 0.362 V | 0.421 V | 0.340 V | 0.351 V |
+| Input CM | 0.348 V | 0.239 V | 0.463 V | 0.409 V |
+| Output CM | 0.499 V | 0.573 V | 0.423 V | 0.407 V |
+| Pair tail | 0.801 V | 0.769 V | 0.814 V | 0.757 V |
+| `vx` | 0.403 V | 0.477 V | 0.330 V | 0.321 V |
+| Sense tail `sg` | 0.179 V | 0.182 V | 0.172 V | 0.161 V |
+| Sense output CM | 0.645 V | 0.677 V | 0.590 V | 0.579 V |
+| Transconductor tail `st` | 0.387 V | 0.326 V | 0.422 V | 0.405 V |
 | `ci` / `vr` | 0.454 V | 0.531 V | 0.378 V | 0.369 V |
-| Smallest V_DS - V_DSsat | 0.175 V (XMTT) | 0.086 V (XMT, main tail), then 0.105 V (XMTA) | 0.104 V (XMND) | 0.104 V (XMND, XMX) |
+| Smallest V_DS - V_DSsat | 0.164 V (XM1, XM2) | 0.084 V (XM1, XM2) | 0.105 V (XMND) | 0.102 V (XMX) |
 
-At slow the main tail has 0.100 V with the input at 0.313 V (the canceller's slow level in the block benches) and 0.069 V at 0.35 V. With 7 and 14 uA into `ib` at typ the output CM is 0.439 V and 0.581 V, and the smallest margins are 0.069 V (XMTT) and 0.124 V (XM2). With 7 uA and the inputs at 0.24 V at slow the smallest is 0.089 V (XMTT), against 0.113 V for the previous restorer. The sense-stage CM moves by about 0.23 V between 7 and 10 uA, and the transconductor tail takes up that movement.
+The pair at slow misses the 100 mV rule here (the round-4 restorer read 0.130 V at these levels, with the bulk on vdd). In the state the channel gives the block (7.2 uA into `ib` at slow, 13.75 uA at ffhot_low, same input levels, -25 mV of input offset), the pair has 0.122 V at slow and XMT 0.101 V at ffhot_low. The round-4 restorer had 0.093 V on XMT there, because the body effect lifted the tail.
 
 ## Supply rejection with mismatch
 
@@ -99,6 +102,44 @@ The restorer's supply entry with mismatch did not improve with the range. It fol
 
 Both columns use the same upstream blocks. The mismatch draws differ between the two runs because the restorer netlist changed, so the samples do not pair up one to one.
 
+### Round 5: tail and `pb`
+
+The mismatch entry follows the input offset because the baseline loop corrects after the pair. We kept that structure and made the tail current follow vdd less. Trials were run in the restorer_supply circuit with -25 mV of input offset in the state the channel gives at slow (7.2 uA into `ib`, inputs at 0.24 V). The round-4 restorer reads -23.0 dB there, with `pb` off vdd by -21 dB near 40 MHz. The tail's gate-drain overlap (about 0.1 pF) couples the tail node into `pb`, which only a 170 uS diode holds.
+
+| Trial | Entry (slow) | Kept |
+|---|---|---|
+| 20 um square cmim from `pb` to vdd | -25.4 dB | grown |
+| 40 um square on `pb`, 30 um square on `pl` | -28.2 dB | grown |
+| 60 um square on `pb`, 30 um square on `pl` | -31.8 dB | yes |
+| Pair bulk on the tail, without the `pb` cap | -22.4 dB | |
+| Pair bulk on the tail, with the caps | -32.7 dB | yes, for headroom |
+| Tail as an ideal source (diagnostic) | -42.9 dB | |
+| `vr` fed from an ideal source (diagnostic) | -27.8 dB | |
+| XMT 544/1 um (L and W doubled) | -29.6 dB | no |
+| XMT 136/0.5 um | -37.0 dB | no |
+| XMT 68/0.5 um | -40.1 dB, XMT 0.076 V at ffhot_low | no |
+| XMT 136/1 um | -44.3 dB, XMT 0.077 V at ffhot_low | no |
+| XMT 136/0.75 um | -40.8 dB, XMT 0.094 V at ffhot_low | no |
+| XMT 204/1 um | -39.7 dB, XMT 0.101 V at ffhot_low | yes |
+| `vr` fed from `pb` as a scaled copy of XMT (96/1 um) | -35.9 dB | no |
+| 80 um square on `pb` | -38.6 dB | no |
+| No cap on `pl` | -39.2 dB | no |
+| 50 fF of well capacitance from the tail to vss | -39.7 dB | not a change |
+
+The supply movement of `vr` has the opposite sign to the tail term and cancels part of it, which is why an ideal `vr` feed or a `vr` feed that copies the tail makes the entry worse. Both terms scale with the correction current. A smaller tail helps twice, because its overlap and drain junction shrink and its gm falls, but the margin at ffhot_low sets the limit. The ffhot_low margins above are in the channel state (13.75 uA, 0.41 V).
+
+Pair trials for the slow margin at the new bench level (restorer_dc, slow, 10 uA): L = 0.25 um gave 0.078 V, 48/0.2 um gave 0.100 V but a gain of 2.51 and 0.065 V on XMT at ffhot_low, and the well on a filtered vdd gave 0.128 V but 0.057 V on XMT at ffhot_low. None was kept.
+
+| Run (20 samples, diagnostics config, same upstream blocks) | This restorer and canceller | Round-4 restorer and canceller |
+|---|---|---|
+| rest_db, worst (psrr_blocks), slow / typ / fast | -40.2 / -40.7 / -40.7 dB | -22.8 / -24.4 / -25.0 dB |
+| canc_db, worst (psrr_blocks), slow / typ / fast | -34.8 / -36.9 / -36.5 dB | -24.4 / -23.4 / -25.1 dB |
+| Channel supply rejection, least (psrr), slow / typ / fast | 20.3 / 20.1 / 17.0 dB | 17.7 / 17.2 / 14.9 dB |
+
+The channel figure is now held by integrator_a and integrator_b (-16 dB at fast) and the preamp pair (-29 dB at fast).
+
+A later run with the integrators as they stood in /work/main while this round ended read rest_db -40.7 / -38.3 / -36.9 dB, canc_db -37.9 / -34.7 / -31.0 dB and a channel least of 23.2 / 25.7 / 24.7 dB (slow / typ / fast). The mismatch draws differ from the table above. In the worst restorer sample the restorer input offset is +46 mV, beyond the 40 mV the loop is sized for, while integrator_b's output offset is only 1.6 mV, so the offset comes from the canceller.
+
 ## Design failures
 
 - The supply reached the output at -32.8 dB through `vr`. Its PMOS source has a finite output resistance, so `vr` moved 0.156 V per volt of vdd, while `ci` did not follow it above the loop bandwidth. Fix: C_I from `ci` to `vr`, which makes the movement common to both feedback gates (-63.1 dB).
@@ -113,12 +154,14 @@ Both columns use the same upstream blocks. The mismatch draws differ between the
 - With the 16/1 um feedback devices the supply entry fell to -47 dB. Their gate capacitance on `ci` kept `ci` from following `vr`, and `vr` moved more with vdd. Fix: `vr` fed from the L = 1 um `pl` mirror and a larger C_I (-58 dB), then L = 0.5 um for the feedback devices and their copies (-64 dB).
 - The zone read 31 mV at fast (37 mV with the new feedback stage in place), above its 28 mV limit. The transconductor tail current kept creeping up past the knee. Fix: XMTT at 1.6/4 um (20 mV). The longer tail needs more V_DS, so XMTA and XMTB went to 5/1 um to lift `st`, which shares the margin between XMTT (slow, 7 uA) and XMTA (slow, 10 uA).
 - With 4/0.5 um copies in the `vr` branch the phase margin at slow fell to 52 deg with -20 mV of input offset. The integrator current flows through the `vr` diode, and with unequal sinks this gives a right-half-plane zero (about 20 MHz by hand). Fix: full-size copies (16/0.5 um, 45 uA each), which lower the `vr` impedance four times (61.7 deg).
+- With an input offset, the tail's gate-drain overlap moved `pb` off vdd by -21 dB near 40 MHz, and the extra tail current reached the outputs differentially (-23 dB). Fix: 5.4 pF of cmim from `pb` to vdd, pair in its own well, XMT at 204/1 um (-39.7 dB in the same circuit).
+- With the pair in its own well, the pair has 0.084 V at slow in restorer_dc at the new input level with 10 uA. Not fixed (see open items).
 
 ## Open items
 
-- The supply entry with mismatch is -22.8 dB at slow and follows the input offset (see above). The main tail current has to stop following vdd at 1 to 100 MHz (cascoded `pb` feed, tail junction capacitance off vdd), or the offset has to be corrected ahead of the pair. The lower input CM in the channel (0.22 to 0.26 V at slow) leaves room for a tail cascode there that the block benches at 0.33 V do not show.
-- The main tail has 0.086 V at slow with the input at 0.33 V. Its V_DSsat is already near its floor (about 0.11 V at -40 C), so the fix has to come from a lower input CM at slow or a lower pair V_GS.
-- The sense-stage CM depends strongly on the output CM and on the reference current, and the transconductor tail has 0.069 to 0.089 V with 7 uA into `ib`. A sense stage whose CM is set by its own feedback would remove the XRX trim as well.
-- The phase margin at slow is 58 deg at -40 mV of input offset, the end of the required range.
-- With the loop closed, the gain at 20 MHz is above the open-loop gain (3.81 against 2.95 at typ, 4.83 against 3.41 at slow). The measured loop gain flattens near 0.3 above 30 MHz, which points to a parasitic path that has not been found yet.
-- The 2.15 ns pole rests partly on device capacitance, so it spreads from 1.97 to 2.51 ns.
+- rest_db sits at -40.2 dB in the worst sample at slow, with no margin, and follows the canceller's output offset (46 mV in one sample of the later run). The tail is not cascoded because XMT has only 0.10 V of margin at ffhot_low in the channel, where the input CM is 0.41 V and 13.75 uA flows into `ib`. A flatter canceller output CM over the corners (0.30 to 0.35 V) would leave room for a cascode at every corner.
+- The pair has 0.084 V at slow in restorer_dc (10 uA, 0.24 V). The channel state gives it 0.122 V. A lower output CM at slow would fix it, but the sense stage follows the output CM at about 5 mV per mV.
+- The sense-stage CM depends strongly on the output CM and on the reference current, and the transconductor tail has little margin with 7 uA into `ib`. A sense stage whose CM is set by its own feedback would remove the XRX trim as well.
+- With the loop closed, the gain at 20 MHz is above the open-loop gain (3.78 against 2.92 at typ). The measured loop gain flattens near 0.3 above 30 MHz, which points to a parasitic path that has not been found yet.
+- The 2.15 ns pole rests partly on device capacitance, so it spreads from 1.97 to 2.45 ns.
+- The 7 and 14 uA runs were not repeated with this round's changes.
