@@ -57,7 +57,7 @@ RECORDS := build/records
 CROSSING_CORNERS := ffhot_low sscold_fastpassives ffhot_slowpassives
 
 crossings:
-	@mkdir -p $(RECORDS)
+	@mkdir -p $(RECORDS); rm -f $(RECORDS)/crossings.txt
 	@for corner in $(CROSSING_CORNERS); do for bench in pulse zin loops startup trim dc; do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner 2>&1 | tee -a $(RECORDS)/crossings.txt; \
 	done; done

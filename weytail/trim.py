@@ -7,6 +7,7 @@ Run by signoff as a command bench: the deck includes $SIGNOFF_HEADER and $SIGNOF
 $SIGNOFF_DIR. Prints 'name = value' lines; exits non-zero when a simulation or a record fails.
 """
 
+import os
 import sys
 from pathlib import Path
 
@@ -30,18 +31,28 @@ Xbed near pad supply outp outn 0 testbed
 optran 1 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames
-foreach code {codes}
-  alterparam code = $code
-  reset
-  save v(outp) v(outn) v(xbed.xchan.canc_p) v(xbed.xchan.canc_n)
-  tran 20p 420n 0 50p
-  let vcanc = v(xbed.xchan.canc_p) - v(xbed.xchan.canc_n)
-  let vout = v(outp) - v(outn)
-  wrdata trim_{{$code}}.dat vcanc vout
-end
-.endc
+{runs}.endc
 .end
 """
+
+# The code is set by altering the trim drive sources rather than by reset, so that each operating point
+# starts from the last solution: from scratch it failed to converge at one code at ss, -40 C with
+# best-case passives.
+RUN = """alter v.xbed.vtrim0 dc={bit0}
+alter v.xbed.vtrim1 dc={bit1}
+alter v.xbed.vtrim2 dc={bit2}
+save v(outp) v(outn) v(xbed.xchan.canc_p) v(xbed.xchan.canc_n)
+tran 20p 420n 0 50p
+let vcanc = v(xbed.xchan.canc_p) - v(xbed.xchan.canc_n)
+let vout = v(outp) - v(outn)
+wrdata trim_{code}.dat vcanc vout
+"""
+
+
+def runs(codes, vdd):
+    return "".join(RUN.format(code=code, **{f"bit{bit}": vdd * (code >> bit & 1) for bit in range(3)})
+                   for code in codes)
+
 
 
 def search(folder, codes, start=HIT_START):
@@ -62,15 +73,19 @@ def main(argv=None):
     parser = command.parser("weytail.trim")
     parser.add_argument("--codes", type=int, nargs="+", default=list(range(8)))
     parser.add_argument("--root", default=Path(__file__).resolve().parents[1], help="the project's root")
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"), help="the corner's supply")
     args = parser.parse_args(argv)
-    if problem := command.missing_inputs(args):
+    problem = command.missing_inputs(args)
+    if args.vdd is None:
+        problem = "needs SIGNOFF_VDD (or --vdd)"
+    if problem:
         print(f"weytail.trim: {problem}", file=sys.stderr)
         return 2
     folder = Path(args.dir)
     deck = folder / "trim.sp"
     deck.write_text(DECK.format(charge=CHARGE, start=f"{HIT_START * 1e9:g}n", header=Path(args.header).resolve(),
                                 netlist=Path(args.netlist).resolve(), root=Path(args.root).resolve(),
-                                codes=" ".join(map(str, args.codes))))
+                                runs=runs(args.codes, float(args.vdd))))
     _, failed = command.ngspice(folder, deck.name, "trim.log")
     if failed:
         print(f"weytail.trim: ngspice failed: {failed[:3]}; see {folder / 'trim.log'}", file=sys.stderr)

@@ -28,7 +28,29 @@ device. The top cell channel (design/channel.spice) instantiates them with estim
 
 ## Results
 
-RESULTS_TABLE
+Figures from the signoff run of 2026-12-21, 20:27 UTC (`make test`), all on the schematic with estimated
+wire loads; no layout is drawn yet. Worst is over typ, slow and fast, and over 20 fixed-seed mismatch
+samples at each corner for supply rejection. doc/results.md has the whole table.
+
+| Row | Limit | typ | Worst | Status |
+|---|---|---|---|---|
+| Peaking time at 25 fC, searched code | 7 to 12 ns | 9.64 ns | 11.57 ns (slow) | met |
+| Residual spread, 60 fC less 2 fC, code 4 | at most 1% | 0.0091% | 0.0091% (typ) | met |
+| Residual after trim at 25 fC | at most 2.5% | 0.047% | 0.91% (slow) | met |
+| ENC from .noise | at most 3000 e | 1766 e | 1920 e (fast) | met |
+| Input impedance, 2 to 100 MHz | 225 to 375 ohm | 281 to 292 ohm | 281 to 313 ohm | met |
+| Supply rejection, 1 to 100 MHz, with mismatch | at least 35 dB | 67.0 dB without mismatch (1) | 23.2 dB (slow sample 11) | missed, pending |
+| Power | at most 14 mW | 7.87 mW | | met |
+| Gain at 25 fC, code 4 | 2 to 6 mV/fC | 3.17 mV/fC | 2.47 mV/fC (fast) | met |
+| Phase margins: preamp, CMFB, restorer | at least 60 deg | | 104.7, 65.8, 65.2 deg | met |
+| Bias start-up after a 1 us ramp | at most 10 us | 0.99 us | 1.33 us (slow) | met |
+| Model against transistors | at most 5% | | | not built, pending |
+
+(1) From `signoff sim signoff/weytail.toml psrr --corner typ --samples 0`, the same design without
+mismatch. The supply-rejection row is missed after four recorded attempts and stays on
+signoff/pending with its best figure; the model, the drawn core and the datasheet are not built yet.
+
+![25 fC hit at the three corners](doc/plots/pulse_corners.png)
 
 ## Use
 
