@@ -70,7 +70,9 @@ that judges every figure against the specification's table. Only a last line of 
 `signoff run` is signed off. A run that ends `SIGNOFF OPEN` has every failing item on the list in
 signoff/pending, which CI prints.
 
-CI (.ci/run) installs the Python packages, runs `make test` and prints signoff/pending. TIMING_LINE
+CI (.ci/run) installs the Python packages, runs `make test` and prints signoff/pending. On this 8-core machine a clean
+clone's .ci/run took 77 s on 2026-12-21, of which `make test` took 75 s; one 400 ns channel transient
+(the pulse bench) takes about 8 s on one thread. A 2-core machine should take about four times as long.
 
 ## Documents
 

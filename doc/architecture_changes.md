@@ -9,7 +9,8 @@ figures and the design failures behind them.
 - M0 and M1 each carry an NMOS cascode. With a plain common source the kit's intrinsic gain at
   L = 0.5 to 1 um (about 20 to 27) held A near 12, far from the 32 that W0/W1 sets.
 - The gate of M1 sits on a tap one third of the way down Rf, so M1 keeps M0's V_GS and current density
-  and sees two thirds of the drain swing. The ideal A is 1.5 W0/W1 = 48, and about 38 is reached.
+  and sees two thirds of the drain swing. The ideal A is 1.5 W0/W1 = 48; the preamp_gain deck reads 37.5 at
+  slow and 35.5 at fast (make review).
   A sink at the tap lifts the drain by the cascode's headroom.
 - Rf is 9.4 kohm in three rppd segments. Zin is (Rf + 1/G_d)/(1 + A), where G_d is the drain's own
   conductance, so Rf is set by simulation rather than by Rf/(1 + A).
@@ -17,16 +18,20 @@ figures and the design failures behind them.
   low-passed copy of vdd. A PMOS follower does not fit at the slow corner (drain plus one V_SG exceeds
   1.08 V less its current source). The follower's output sits 0.12 to 0.16 V above vss and passes about
   0.64 of the drain swing.
-- integrator_a couples its inputs through cap_cmim and rhigh (about 3 pF and 5.8 Mohm, tau 12 to 20 us),
-  the plan's fallback, taken from the start, so the preamp's output level does not reach the chain.
+- integrator_a couples its inputs through cap_cmim and rhigh (about 3 pF and 5.8 Mohm), the plan's
+  fallback, taken from the start, so the preamp's output level does not reach the chain. The
+  integrator_coupling deck gives a time constant of 19.8 us at typ and 11.8 us at fast; the kit's spread of
+  rhigh times cmim allows 10 to 28 us.
 
 ## Chain
 
 - integrator_a and integrator_b load their pairs with a centre-tapped rppd between the outputs, which
   carries no DC current and is also the CMFB sense. The PMOS loads are not cascoded, since a 0.75 V output
-  leaves too little for two devices at 1.08 V. Their outputs sit at 0.65 to 0.77 V, not 0.8 V.
-- integrator_b's poles come out at 2.74 and 1.02 ns at typ instead of 2.15 and 1.15 ns: the pair's and the
-  tails' output conductance couple the source node to the output.
+  leaves too little for two devices at 1.08 V. Their outputs sit at 0.65 to 0.75 V, not 0.8 V (doc/dc_table.md).
+  Their centre taps return to vss through cap_cmim, so the output common mode does not follow vdd above the
+  CMFB bandwidth.
+- integrator_b's poles come out at 2.75 and 1.02 ns at typ instead of 2.15 and 1.15 ns (integrator_b_ac,
+  make review): the pair's and the tails' output conductance couple the source node to the output.
 - In the canceller the switched R1 segments sit at the follower end of R1 (0.25 V at slow), not at the
   network node, because closed switches at the network node add about 100 fF there and bend the response
   above the zero. The R2 segments sit at the vss end. The pair's gain is 3 to make up for the followers'
@@ -36,10 +41,15 @@ figures and the design failures behind them.
   constant of about 24 ns at typ (20 to 32 ns over the corners), not 5.8 ns, which lowers the ENC and
   keeps its other poles far above the crossover. A sense stage of gain about 12 ahead of the saturating
   transconductor sets the narrow zone (design review case S2).
-- The channel output's common mode is 0.42 to 0.55 V, not 0.6 V, set by the restorer's PMOS pair.
+- The channel output's common mode is 0.48 to 0.52 V over typ, slow and ff at 85 C and 1.08 V, not 0.6 V,
+  set by the restorer's PMOS pair (doc/dc_table.md).
+- The canceller's and the restorer's PMOS pairs sit in their own wells. The canceller's well returns to vdd
+  through 136 kohm of rhigh with a capacitor, so that supply ripple does not reach the mismatched pair
+  through the body effect; the well carries no signal current.
 
 ## Bias
 
 - The bias generator is a beta multiplier with K = 4 and a 12 kohm rppd, whose start-up kick pulls the
-  PMOS gate node down while the NMOS gate node is low. It gives 7.3 to 14.1 uA to each block over the
-  corners.
+  PMOS gate node down while the NMOS gate node is low. Its NMOS core is cascoded and its gate nodes carry
+  capacitors to their rails, so its outputs follow the supply less. It gives about 7 to 14 uA to each
+  block over the corners.
