@@ -1,4 +1,3 @@
-* Weytail channel: preamp pair, two integrators, passive-zero canceller with trim, baseline restorer.
 .subckt channel in in_dummy outp outn trim0 trim1 trim2 vdd vss
 
 * BIAS

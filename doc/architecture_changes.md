@@ -44,7 +44,7 @@ figures and the design failures behind them.
 - The channel output's common mode is 0.48 to 0.52 V over typ, slow and ff at 85 C and 1.08 V, not 0.6 V,
   set by the restorer's PMOS pair (doc/dc_table.md).
 - The canceller's and the restorer's PMOS pairs sit in their own wells. The canceller's well returns to vdd
-  through 136 kohm of rhigh with a capacitor, so that supply ripple does not reach the mismatched pair
+  through 162 kohm of rhigh (typ) with a capacitor, so that supply ripple does not reach the mismatched pair
   through the body effect; the well carries no signal current.
 
 ## Bias

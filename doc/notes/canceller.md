@@ -15,7 +15,7 @@ R2 is drawn 0.886 um wide so that its contact share equals that of R1, which kee
 
 Each segment is bypassed by an NMOS switch (L 0.13 um) whose gate comes from one inverter per trim bit, so a segment is in the path when its bit is 1. The R2 segments sit at the vss end. The R1 segments sit at the follower end, below 0.3 V at slow (`fp` = 0.25 V). We did not put them at the network node as the plan suggests, because the junction and channel capacitance of the closed switches (about 100 fF) would then load the network node and lower the gain above the zero by several percent. The widest switch is outermost in both arrays (R1: 56, 28, 14 um; R2: 40, 20, 10 um).
 
-The network node (0.11 V at typ) drives a PMOS pair (13/0.13 um) with 5.8 kohm rppd loads to vss and 120 uA of tail current from a 120/0.6 um source. The pair's well is tied to vdd through a 136 kohm rhigh and held to vss by a 36 um square cmim (1.9 pF), so it sits at vdd at DC and stays quiet above about 600 kHz. The pair gain is set to 3.0 rather than 2.5 to make up for the follower gain of 0.83, so the whole block gives 0.90 at DC and 2.41 at 20 MHz. Two cross-coupled 17 fF cmim caps (output to the opposite-phase network node) cancel the pair input capacitance, which would otherwise add to C1 in the pole.
+The network node (0.11 V at typ) drives a PMOS pair (13/0.13 um) with 5.8 kohm rppd loads to vss and 120 uA of tail current from a 120/0.6 um source. The pair's well is tied to vdd through an rhigh of 0.5/50 um (162 kohm at typ) and held to vss by a 36 um square cmim (1.95 pF), so it sits at vdd at DC and stays quiet above about 500 kHz. The pair gain is set to 3.0 rather than 2.5 to make up for the follower gain of 0.83, so the whole block gives 0.90 at DC and 2.41 at 20 MHz. Two cross-coupled 17 fF cmim caps (output to the opposite-phase network node) cancel the pair input capacitance, which would otherwise add to C1 in the pole.
 
 A 40 um square cmim (2.4 pF) holds `pb` on vdd. The common mode is held by a CMFB that senses the outputs through two 40 kohm rppd resistors, compares the result with `vref` (a mirrored reference current in an rppd, 0.305 V) in a PMOS pair, and sets the whole tail current through an NMOS and a PMOS mirror. The loop probe is `Vprobe_cmfb`/`Iprobe_cmfb` between the sense node and the CMFB input gate.
 
@@ -141,7 +141,7 @@ canceller_dc, canceller_ac and canceller_trim read the same as before this chang
 - The first CMFB read 105 deg of phase margin at block level, but the block deck had the sign of the current-injection ratio wrong. The channel's loops bench, whose formula is tested against a loop of known gain, read 36.6 deg at typ. Fix: 3.75 pF of cap_cmim from pc to vdd makes the mirror node the loop's dominant pole, and the block deck's formula is corrected.
 - With mismatch, the canceller turns the integrators' output CM into a differential signal at about -25 dB at fast (psrr_blocks, 20 samples). Cause: the follower, network and pair mismatches each convert CM at about -42 dB per 1%. Fix still open (less CM from the integrators).
 - The canceller's own supply entry reached -24 dB with mismatch. Cause: the pair's bulk on vdd (body effect of mismatched devices), then `pb` lagging vdd. Fix: pair well on a filtered vdd and a cap from `pb` to vdd (-34.8 dB worst at slow).
-- With 544 kohm in the well filter, the operating point failed in 1 of 20 mismatch samples in two runs (the restorer's `ci` node stopped converging). Fix: 136 kohm, with which both samples converge and canc_db is unchanged.
+- With 544 kohm in the well filter, the operating point failed in 1 of 20 mismatch samples in two runs (the restorer's `ci` node stopped converging). Fix: 0.5/50 um of rhigh (162 kohm at typ), with which both samples converge and canc_db is unchanged.
 - canceller_loops used `optran 0 0 0` and a node `cmg` that no longer exists. Fix: `optran 1 1 1 0 1n 0` and `cmx`.
 
 ## Open items

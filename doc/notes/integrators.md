@@ -184,7 +184,7 @@ Trials before this round, none kept:
 - The round-1 four-parameter fit of integrator_b left out the pair's Cgd feedthrough, so it misplaced the poles. Fix: an extra right-half-plane term in the fit.
 - With mismatch, the supply entries reached -15 dB at fast (psrr_blocks, 20 samples). Cause: the output CM followed vdd (the `pf` and `vref` paths and a CMFB that peaked near 40 MHz), and the canceller turns that CM into a differential signal. Fix: tap caps to vss with separate CMFB sense resistors, a cascoded `pf` feed, filtered references and 2 um loads. The entries are now -28 to -38 dB, still short of -40 dB.
 - Cascoding the `pf` feed removed the excess current that the uncascoded mirror drew at its higher V_DS (11.9 to 9.5 uA at typ), and the output CM fell by 75 mV. Fix: the `pf` diode was narrowed so the load and reference mirrors carry their former currents.
-- With 40 kohm between the `ib` pin and the diode, the pin picked up the bias generator's ripple and the bias entry fell from -45 to -37 dB at fast. Fix: 1.35 pF on the pin.
+- With 112 um of rppd (about 29 kohm from the sheet resistance) between the `ib` pin and the diode, the pin picked up the bias generator's ripple and the bias entry fell from -45 to -37 dB at fast. Fix: 1.35 pF on the pin.
 - Using the `ib` pin as the integrator_a gate bias lifted it to 0.79 V in the channel at ffhot_low, where the bias generator's output PMOS then had 2 mV of headroom. Fix: the gate bias stays on its own `pf` branch, with 0.6 pF to vss.
 - The tap caps moved the CMFB unity gain to 5 to 8 MHz, and with 2.4 pF on `pc` integrator_b had 57 deg at fast. Fix: 0.6 pF on `pc` and a 25 pF tap.
 - The block deck holds 10 uA at every corner and hid that, once the CM stopped following vdd, the CM in the channel at ffhot_low sat 45 mV higher than before and left the CMFB pair 7 mV. Fix: `vref` and the gate bias lowered by about 25 mV (76 and 105 um of rppd). We now check the margins with a channel operating point as well.

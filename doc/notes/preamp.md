@@ -8,7 +8,7 @@ Rf is three equal rppd segments (2/23.9 um, about 9.4 kohm in total) with Cf (cm
 
 The gain is set by a diode-like load M1 whose gate is the tap. M1 is four fingers of M0 (9.375/0.5 um each), two in parallel in series with two in parallel, so it has the W/L of one M0 finger and four times its area. M1 has the current density of M0 and sees two thirds of the drain swing, so the ideal A is 1.5 W0/W1 = 48. The lower half of the stack (XM1b) works in triode by design. M1 has its own cascode M1c on the gate bias of Mc.
 
-The output buffer is an NMOS source follower MF (40/0.5 um) with an rppd pull-down (about 850 ohm) to vss. Its output sits 0.15 to 0.18 V above vss over the corners, which integrator_a's coupling capacitor ignores. The follower's drain is held by a cascode MFc whose gate `vq` is vdd low-passed by rhigh (about 800 kohm) and 5.4 pF, so the follower sees neither the supply through its output conductance nor through its gate-drain overlap. The gate of MFc draws no DC current, so the filter costs nothing at DC. Cd (cmim 16 um square) and the follower's input capacitance set the drain's open-loop pole against Rf·Cf. Every current comes from the 10 uA at `ib`.
+The output buffer is an NMOS source follower MF (40/0.5 um) with an rppd pull-down (about 850 ohm) to vss. Its output sits 0.15 to 0.18 V above vss over the corners, which integrator_a's coupling capacitor ignores. The follower's drain is held by a cascode MFc whose gate `vq` is vdd low-passed by rhigh (972 kohm at typ) and 5.4 pF, so the follower sees neither the supply through its output conductance nor through its gate-drain overlap. The gate of MFc draws no DC current, so the filter costs nothing at DC. Cd (cmim 16 um square) and the follower's input capacitance set the drain's open-loop pole against Rf·Cf. Every current comes from the 10 uA at `ib`.
 
 | Pin | Direction | Description |
 |---|---|---|
