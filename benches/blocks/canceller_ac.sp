@@ -30,7 +30,7 @@ Vca ca 0 0 ac 1
 XCA ca 0 cap_cmim w=36.48u l=36.48u
 
 .control
-optran 0 0 0
+optran 1 1 1 0 1n 0
 op
 let r1 = 1.0284*v(ra1)/i(vr1s)/0.8
 let r2 = 1.0284*v(ra1)/i(vr2s)/0.8

@@ -20,7 +20,7 @@ XWN outn 0 cparasitic c=20f
 
 * Trim switches and inverters run in triode by design and are left out of the margin.
 .control
-optran 0 0 0
+optran 1 1 1 0 1n 0
 op
 let fp_v = v(xc.fp)
 let np_v = v(xc.np)

@@ -31,7 +31,7 @@ Vca ca 0 0 ac 1
 XCA ca 0 cap_cmim w=36.48u l=36.48u
 
 .control
-optran 0 0 0
+optran 1 1 1 0 1n 0
 op
 ac lin 1 1meg 1meg
 setplot const
