@@ -18,15 +18,21 @@ MOS = re.compile(r"^(x\S+)\s+.*\b(sg13_lv_nmos|sg13_lv_pmos)\b", re.IGNORECASE)
 INSTANCE = re.compile(r"^(x\S+)\s+(.*\S)\s*$", re.IGNORECASE)
 
 
+def instances(root=ROOT):
+    """(instance, cell, connected nets) of the channel's blocks, wire loads left out."""
+    found = []
+    for line in (root / "design" / "channel.spice").read_text().splitlines():
+        match = INSTANCE.match(line)
+        if match and "cparasitic" not in line:
+            words = match[2].split()
+            found.append((match[1].lower(), words[-1], [word.lower() for word in words[:-1]]))
+    return found
+
+
 def devices(root=ROOT):
     """(instance path, model) of every MOS device in the channel, from the schematics."""
-    channel = (root / "design" / "channel.spice").read_text().splitlines()
     found = []
-    for line in channel:
-        match = INSTANCE.match(line)
-        if not match or "cparasitic" in line:
-            continue
-        instance, cell = match[1].lower(), match[2].split()[-1]
+    for instance, cell, _ in instances(root):
         for inner in (root / "design" / f"{cell}.spice").read_text().splitlines():
             device = MOS.match(inner)
             if device:
@@ -41,11 +47,7 @@ SKIPPED = {"vdd", "vss", "0", "trim0", "trim1", "trim2"}
 
 def nets(root=ROOT):
     """(name, ngspice node) of the channel's top-level nets."""
-    names = set()
-    for line in (root / "design" / "channel.spice").read_text().splitlines():
-        match = INSTANCE.match(line)
-        if match and "cparasitic" not in line:
-            names.update(word.lower() for word in match[2].split()[:-1])
+    names = {net for _, _, connected in instances(root) for net in connected}
     return [(name, PINS.get(name, f"xbed.xchan.{name}")) for name in sorted(names - SKIPPED)]
 
 
@@ -60,7 +62,7 @@ def deck(header, netlist, found, net_names, root=ROOT):
         device = f"@n.xbed.xchan.{path}.n{model}"
         lines.append(f"let margin = abs({device}[vds]) - abs({device}[vdss])")
         lines.append(f'echo "device {path} $&margin"')
-    lines += ["let supply_ma = -1000 * i(vsupply)", 'echo "supply_ma $&supply_ma"', ".endc", ".end"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -53,6 +53,7 @@ def read_table(path):
             column_index += 1
     return table
 
+
 def column(table, name, path="record"):
     if name not in table:
         raise MeasurementError(f"{path}: no column {name} (has {', '.join(table)})")

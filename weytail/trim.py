@@ -36,8 +36,8 @@ set wr_vecnames
 """
 
 # The code is set by altering the trim drive sources rather than by reset, so that each operating point
-# starts from the last solution: from scratch it failed to converge at one code at ss, -40 C with
-# best-case passives.
+# starts from the last code's solution instead of from zero. At ss, -40 C, 1.08 V with best-case passives
+# the operating point at code 6 still does not converge (listed in signoff/pending).
 RUN = """alter v.xbed.vtrim0 dc={bit0}
 alter v.xbed.vtrim1 dc={bit1}
 alter v.xbed.vtrim2 dc={bit2}
@@ -52,7 +52,6 @@ wrdata trim_{code}.dat vcanc vout
 def runs(codes, vdd):
     return "".join(RUN.format(code=code, **{f"bit{bit}": vdd * (code >> bit & 1) for bit in range(3)})
                    for code in codes)
-
 
 
 def search(folder, codes, start=HIT_START):
