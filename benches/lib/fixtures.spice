@@ -68,16 +68,17 @@ Rfeed far vss 10meg noisy=0
 
 * DETECTOR HIT
 * Current drawn out of the near end: (q/47.29 ns)(1.49 ns delta + exp(-t/13.2 ns) + 0.2 exp(-t/163 ns)),
-* the delta as a 0.1 ns rectangle, starting at t0.
+* starting at t0. The delta is a 0.1 ns rectangle with 1 ps edges in a PWL source, whose breakpoints fix
+* its charge whatever the time step; a rectangle of u() steps has none and moved the 25 fC peak by 1%.
 .subckt straw_hit near vss q=25f t0=20n
-Bhit near vss I = {q/47.29n} * (14.9*(u(time-{t0}) - u(time-{t0}-0.1n))
-+ + u(time-{t0})*(exp(-(time-{t0})/13.2n) + 0.2*exp(-(time-{t0})/163n)))
+Idelta near vss PWL(0 0 {t0} 0 {t0+1p} {14.9*q/47.29n} {t0+100p} {14.9*q/47.29n} {t0+101p} 0)
+Btail near vss I = {q/47.29n} * u(time-{t0}) * (exp(-(time-{t0})/13.2n) + 0.2*exp(-(time-{t0})/163n))
 .ends straw_hit
 
 * DELTA
 * A 0.1 ns rectangle of charge q drawn out of the near end, for the ENC's output peak per electron.
 .subckt straw_delta near vss q=0.1f t0=20n
-Bdelta near vss I = {q/0.1n} * (u(time-{t0}) - u(time-{t0}-0.1n))
+Idelta near vss PWL(0 0 {t0} 0 {t0+1p} {q/0.1n} {t0+100p} {q/0.1n} {t0+101p} 0)
 .ends straw_delta
 
 * OUTPUT LOAD
