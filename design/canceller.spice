@@ -93,10 +93,8 @@ XCLN outn vss cap_cmim w=16.8u l=16.8u                    ; matches XCLP
 * CMFB
 XRSP outp cm vss rppd w=1u l=150u                         ; 40 kohm CM sense, about 7x R_L
 XRSN outn cm vss rppd w=1u l=150u                         ; matches XRSP
-Vprobe_cmfb cm cmx 0 ac 0
-Iprobe_cmfb cm vss 0 ac 0
 XMCT ctail pb vdd vdd sg13_lv_pmos w=24u l=1u ng=2        ; CMFB tail, ratio 2.4 to XMP0
-XMCC dc cmx ctail ctail sg13_lv_pmos w=24u l=0.5u ng=2    ; CMFB input, own well for tail margin
+XMCC dc cm ctail ctail sg13_lv_pmos w=24u l=0.5u ng=2    ; CMFB input, own well for tail margin
 XMCR dr vref ctail ctail sg13_lv_pmos w=24u l=0.5u ng=2   ; matches XMCC, vref side
 XMDC dc dc vss vss sg13_lv_nmos w=4u l=0.5u               ; CMFB diode, 1:1 with XMDM
 XMDR dr dr vss vss sg13_lv_nmos w=4u l=0.5u               ; matches XMDC, balances the pair

@@ -56,9 +56,7 @@ XCvr vref vss cap_cmim w=40u l=40u                        ; 2.4 pF, filters vref
 * The CM is sensed on its own resistors, because the load tap is filtered by XCt.
 XRsp outp cm vss rppd w=1u l=150u                         ; 39 kohm CM sense, 10 x R_L
 XRsn outn cm vss rppd w=1u l=150u                         ; matches XRsp
-Vprobe_cmfb cm cmx 0
-Iprobe_cmfb cm vss 0
-XMca da cmx st vss sg13_lv_nmos w=3.5u l=0.5u             ; 3.5 um for CMFB phase margin
+XMca da cm st vss sg13_lv_nmos w=3.5u l=0.5u             ; 3.5 um for CMFB phase margin
 XMcb pc vref st vss sg13_lv_nmos w=3.5u l=0.5u            ; matches XMca
 XMct st ibg vss vss sg13_lv_nmos w=24u l=1u ng=4          ; 4 x XMb, 40 uA CMFB tail
 XMda da da vdd vdd sg13_lv_pmos w=32u l=2u ng=2           ; matches XMdb

@@ -44,12 +44,10 @@ XM1c d vc x1 vss sg13_lv_nmos w=12.5u l=1u ng=1           ; one Mc finger, casco
 
 * FEEDBACK
 * The sink at the tap lifts the drain by Is*Rf/3, the headroom of the cascode.
-Vprobe_fb fb d 0
-Iprobe_fb fb vss 0
-XRfa fb fm vss rppd w=2u l=23.9u                          ; Rf/3 above tap, 0.17 V lift
+XRfa d fm vss rppd w=2u l=23.9u                          ; Rf/3 above tap, 0.17 V lift
 XRfb1 fm f1 vss rppd w=2u l=23.9u                         ; matches XRfa, tap at one third
 XRfb2 f1 in vss rppd w=2u l=23.9u                         ; matches XRfa, 9.4 kohm in total
-XCf fb in cap_cmim w=12.4u l=12.4u                        ; 233 fF, 2.2 ns with Rf
+XCf d in cap_cmim w=12.4u l=12.4u                        ; 233 fF, 2.2 ns with Rf
 XMsg fm ibf vss vss sg13_lv_nmos w=80u l=8u ng=8          ; mirror ratio 5, 50 uA tap sink
 
 * OUTPUT FOLLOWER

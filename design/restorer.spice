@@ -29,12 +29,8 @@ XCLP outp vss cap_cmim w=17u l=17u                      ; 0.44 pF, 2.15 ns pole 
 XCLN outn vss cap_cmim w=17u l=17u                      ; matches XCLP
 
 * SENSE GAIN STAGE
-Vprobe_blr_p outp bp 0 ac 0
-Iprobe_blr_p outp vss 0 ac 0
-Vprobe_blr_n outn bn 0 ac 0
-Iprobe_blr_n outn vss 0 ac 0
-XMG1 gn bp sg vss sg13_lv_nmos w=16u l=1u ng=2          ; sense pair, gain 11.9 with XRGP
-XMG2 gp bn sg vss sg13_lv_nmos w=16u l=1u ng=2          ; matches XMG1
+XMG1 gn outp sg vss sg13_lv_nmos w=16u l=1u ng=2          ; sense pair, gain 11.9 with XRGP
+XMG2 gp outn sg vss sg13_lv_nmos w=16u l=1u ng=2          ; matches XMG1
 * The tail is a resistor because sg sits at about 0.17 V, below what an NMOS source needs.
 XRGT sg vss vss rppd w=1u l=14u                         ; 3.6 kohm, 49 uA at 0.18 V
 XMGLP gp pl vdd vdd sg13_lv_pmos w=39.5u l=1u ng=4      ; ratio trimmed to XMP1, sets sense CM

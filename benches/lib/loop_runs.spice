@@ -1,6 +1,5 @@
-Weytail loop gains by Tian's method: preamp shunt feedback, CMFB loops, baseline restorer
-.include ../design/channel.spice
-.include lib/fixtures.spice
+* LOOP RUNS
+* Tian's method on the probes that weytail.probes puts into a copy of the product netlist.
 .param code=4
 Vsupply supply 0 {vdd}
 Xbed near pad supply outp outn 0 testbed
@@ -58,4 +57,3 @@ ac dec 20 10k 10g
 let iprobe = (i(v.xbed.xchan.xrest.vprobe_blr_p) - i(v.xbed.xchan.xrest.vprobe_blr_n)) / 2
 wrdata loop_blr_i.dat iprobe
 .endc
-.end
