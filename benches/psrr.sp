@@ -11,6 +11,7 @@ set wr_singlescale
 set wr_vecnames
 ac dec 40 500k 200meg
 let ratio = mag(v(xbed.vdd) / (v(outp) - v(outn)))
-wrdata psrr.dat ratio
+let cancellercm = mag((v(xbed.xchan.canc_p) + v(xbed.xchan.canc_n)) / 2 / v(xbed.vdd))
+wrdata psrr.dat ratio cancellercm
 .endc
 .end

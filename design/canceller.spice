@@ -7,8 +7,8 @@ XMP0 pb pb vdd vdd sg13_lv_pmos w=10u l=1u                ; pb diode, unit for X
 XCPB pb vdd cap_cmim w=40u l=40u                          ; holds pb on vdd above 1 MHz
 
 * INPUT FOLLOWERS
-XMFP vdd inp fp vss sg13_lv_nmos w=16u l=0.3u ng=2        ; narrow so fp sits near 0.32 V
-XMFN vdd inn fn vss sg13_lv_nmos w=16u l=0.3u ng=2        ; matches XMFP
+XMFP vdd inp fp vss sg13_lv_nmos w=48u l=0.3u ng=4        ; wide, so fp leaves the sink 100 mV at slow
+XMFN vdd inn fn vss sg13_lv_nmos w=48u l=0.3u ng=4        ; matches XMFP
 XMSP fp ib vss vss sg13_lv_nmos w=120u l=1u ng=12         ; ratio 20 to XMB0, about 240 uA
 XMSN fn ib vss vss sg13_lv_nmos w=120u l=1u ng=12         ; matches XMSP
 
@@ -75,20 +75,20 @@ XS2N1 r2nc t0b vss vss sg13_lv_nmos w=40u l=0.13u ng=7    ; matches XS2P1
 
 * PMOS PAIR
 XMT tail pc vdd vdd sg13_lv_pmos w=120u l=0.6u ng=12      ; 120 uA tail, long for low gds
-XM1 outn np tail nw sg13_lv_pmos w=13u l=0.13u ng=4       ; gain 3.0 into 5.8 kohm, small C_in
-XM2 outp nn tail nw sg13_lv_pmos w=13u l=0.13u ng=4       ; matches XM1
+XM1 outn np tail nw sg13_lv_pmos w=20u l=0.13u ng=6       ; gain 3.0 into 5.8 kohm, low V_DSsat
+XM2 outp nn tail nw sg13_lv_pmos w=20u l=0.13u ng=6       ; matches XM1
 * The pair's well sits on vdd through an RC filter (about 500 kHz). With the well on vdd itself,
 * the body effect of the two mismatched devices turned supply ripple into a differential output.
 XRNW vdd nw vss rhigh w=0.5u l=50u                        ; well RC, low R for OP convergence
 XCNW nw vss cap_cmim w=36u l=36u                          ; 1.9 pF, well RC with XRNW
 * Cross-coupled caps cancel the pair input capacitance, which would otherwise add to C1 in
 * the network pole.
-XCNP outp np cap_cmim w=3.35u l=3.35u                     ; 17 fF cancels C_in, 4 um over-corrected
-XCNN outn nn cap_cmim w=3.35u l=3.35u                     ; matches XCNP
+XCNP outp np cap_cmim w=4.15u l=4.15u                     ; 26 fF cancels C_in
+XCNN outn nn cap_cmim w=4.15u l=4.15u                     ; matches XCNP
 XRLP outp vss vss rppd w=1u l=21.9u                       ; 5.8 kohm, gain 3.0, CM 0.35 V
 XRLN outn vss vss rppd w=1u l=21.9u                       ; matches XRLP
-XCLP outp vss cap_cmim w=16.8u l=16.8u                    ; 0.43 pF, pair pole 2.28 ns
-XCLN outn vss cap_cmim w=16.8u l=16.8u                    ; matches XCLP
+XCLP outp vss cap_cmim w=16.4u l=16.4u                    ; 0.41 pF, pair pole 2.28 ns with the pair drains
+XCLN outn vss cap_cmim w=16.4u l=16.4u                    ; matches XCLP
 
 * CMFB
 XRSP outp cm vss rppd w=1u l=150u                         ; 40 kohm CM sense, about 7x R_L
@@ -96,13 +96,13 @@ XRSN outn cm vss rppd w=1u l=150u                         ; matches XRSP
 XMCT ctail pb vdd vdd sg13_lv_pmos w=24u l=1u ng=2        ; CMFB tail, ratio 2.4 to XMP0
 XMCC dc cm ctail ctail sg13_lv_pmos w=24u l=0.5u ng=2    ; CMFB input, own well for tail margin
 XMCR dr vref ctail ctail sg13_lv_pmos w=24u l=0.5u ng=2   ; matches XMCC, vref side
-XMDC dc dc vss vss sg13_lv_nmos w=4u l=0.5u               ; CMFB diode, 1:1 with XMDM
-XMDR dr dr vss vss sg13_lv_nmos w=4u l=0.5u               ; matches XMDC, balances the pair
-XMDM pc dc vss vss sg13_lv_nmos w=4u l=0.5u               ; 1:1 copy of XMDC into pc
+XMDC dc dc vss vss sg13_lv_nmos w=6u l=0.5u               ; CMFB diode, 1:1 with XMDM
+XMDR dr dr vss vss sg13_lv_nmos w=6u l=0.5u               ; matches XMDC, balances the pair
+XMDM pc dc vss vss sg13_lv_nmos w=6u l=0.5u               ; 1:1 copy of XMDC into pc
 XMPC pc pc vdd vdd sg13_lv_pmos w=12u l=0.6u ng=2         ; pc diode, 1/10 of XMT, same L
-XCPC pc vdd cap_cmim w=50u l=50u                          ; dominant pole of the CMFB loop
+XCPC pc vdd cap_cmim w=70u l=70u                          ; CMFB dominant pole, pc on vdd at 22 MHz
 XMRF vref pb vdd vdd sg13_lv_pmos w=10u l=1u              ; vref current, 1:1 with XMP0
-XRRF vref vss vss rppd w=1u l=96u                         ; 25 kohm, vref 0.305 V
-XCRF vref vss cap_cmim w=10u l=10u                        ; 0.15 pF, vref pole near 42 MHz
+XRRF vref vss vss rppd w=1u l=58u                         ; 15 kohm, vref 0.18 V for pair margin at ffhot_low
+XCRF vref vss cap_cmim w=60u l=60u                        ; 5.4 pF, vref pole 1.2 MHz, below the CMFB band
 
 .ends canceller

@@ -175,6 +175,14 @@ def least_db(frequency, ratio, low, high):
     return float(np.min(20 * np.log10(np.abs(ratio[band]))))
 
 
+def largest_db(frequency, ratio, low, high):
+    """Largest 20 log10 |ratio| between low and high."""
+    band = (frequency >= low) & (frequency <= high)
+    if not np.any(band):
+        raise MeasurementError(f"no points from {low:g} to {high:g} Hz")
+    return float(np.max(20 * np.log10(np.abs(ratio[band]))))
+
+
 def phase_margin_deg(frequency, loop_gain):
     """Phase margin of a loop gain T (negative feedback, T = -return ratio) at its first unity crossing."""
     magnitude = np.abs(loop_gain)

@@ -84,6 +84,8 @@ def psrr(args):
     frequency = record["frequency"]
     ratio = measure.column(record, "ratio")
     show("min_db", measure.least_db(frequency, ratio, 1e6 * (1 - 1e-9), 100e6 * (1 + 1e-9)))
+    common = measure.column(record, "cancellercm")
+    show("canceller_cm_db", measure.largest_db(frequency, common, 10e6 * (1 - 1e-9), 30e6 * (1 + 1e-9)))
 
 
 def power(args):
