@@ -6,6 +6,7 @@ crashbackups stop
 cellname create canceller
 load canceller
 box 0 0 0 0
+set rhigh {}
 
 # DRAWING HELPERS
 # Coordinates are in um and snap to the 5 nm grid. Horizontal wires are Metal3, vertical ones Metal4.
@@ -91,6 +92,7 @@ proc stub {name term depth} {
 proc res {name type x y w l} {
     device $name $type $x $y w $w l $l bar 0 guard 0
     set ::res($name) [list $x $y $w $l]
+    if {$type eq "rhigh"} { lappend ::rhigh "$x $y" }
 }
 proc rend {name end level} {
     lassign $::res($name) x y w l
@@ -111,7 +113,18 @@ proc short {name} {
 # Returns the Metal4 landings of the top and bottom plates.
 proc cap {name x y w nx ny} {
     device $name cap_cmim $x $y w $w l $w nx $nx ny $ny
-    set ::cap($name) [list $x $y [expr {($nx * ($w + 1.8) - 0.6) / 2.0}] [expr {($ny * ($w + 1.8) - 0.6) / 2.0}]]
+    set hx [expr {($nx * ($w + 1.8) - 0.6) / 2.0}]
+    set hy [expr {($ny * ($w + 1.8) - 0.6) / 2.0}]
+    set ::cap($name) [list $x $y $hx $hy]
+    # The generator joins the units of a column only, so the columns are bridged here.
+    for {set j 1} {$j < $nx} {incr j} {
+        set xb [expr {$x - $hx + $j * ($w + 1.8) - 0.3}]
+        for {set r 0} {$r < $ny} {incr r} {
+            set yr [expr {$y - $hy + ($w + 1.2) / 2.0 + $r * ($w + 1.8)}]
+            rect metal5 [expr {$xb - 0.3}] [expr {$yr - 0.5}] [expr {$xb + 0.3}] [expr {$yr + 0.5}]
+            rect metal6 [expr {$xb - 1.1}] [expr {$yr - 0.82}] [expr {$xb + 1.1}] [expr {$yr + 0.82}]
+        }
+    }
 }
 proc tabs {name side ytop ybottom} {
     lassign $::cap($name) x y hx hy
@@ -392,13 +405,147 @@ drop 80.8 $fnA $fnM
 drop 81.6 $npA $npM $npD
 drop 82.4 $nnA $nnM $nnD
 
+
+# PAIR AND CMFB
+set rail5 [tap p 0.6 14.0 84.5]
+set railV [tap n 16.6 45.6 86.5]
+set railN [tap n 49.3 60.7 90.0]
+set railT [tap n 64.6 73.9 86.5]
+rect nwell 16.0 85.7 46.2 100.3
+rect nwell 48.7 89.2 61.3 96.6
+rect nwell 64.0 85.7 74.5 100.3
+hwire $railV $vddX 45.6 0.4
+
+proc pins {name dy} {
+    list [strap $name D $dy] [strap $name S [expr {-$dy}]] [gatebar $name]
+}
+foreach {name x} {XMDC 6.0 XMDR 9.0 XMDM 12.0} { mos $name nmos $x 89.595 6 0.5 1 }
+foreach {name track} {XMDC dcD XMDR drD} {
+    lassign [pins $name 1.5] d s gy
+    set c [column $name 0]
+    hwire $gy $c [gatex $name 0]
+    drop $c $d $gy [set $track]
+    drop [column $name 1] $s $rail5
+}
+lassign [pins XMDM 1.5] d s gy
+drop [column XMDM 0] $d $pcD
+hwire $gy 12.0 12.9
+drop 12.9 $gy $dcD
+drop [column XMDM 1] $s $rail5
+
+mos XMP0 pmos 18.0 93.595 10 1 1
+mos XMRF pmos 21.0 93.595 10 1 1
+mos XMCT pmos 25.5 93.595 12 1 2
+mos XMPC pmos 30.0 93.595 6 0.6 2
+mos XMT pmos 39.0 93.595 10 0.6 12
+lassign [pins XMP0 2.5] d s gy
+hwire $gy 17.31 18.0
+drop 17.31 $d $gy $pbD
+drop 18.69 $s $railV
+lassign [pins XMRF 2.5] d s gy
+drop 20.31 $d $vrefD
+drop 21.0 $gy $pbD
+drop 21.69 $s $railV
+lassign [pins XMCT 3.0] d s gy
+drop 24.12 $d $ctailD
+drop [gatex XMCT 1] $gy $pbD
+drop 25.5 $s $railV
+lassign [pins XMPC 1.5] d s gy
+hwire $gy 29.02 [gatex XMPC 0]
+drop 29.02 $d $gy $pcD
+drop 30.0 $s $railV
+lassign [pins XMT 2.5] d s gy
+drop [column XMT 0] $d $tailD
+drop [column XMT 12] $d $tailD
+drop [column XMT 1] $s $railV
+drop [column XMT 11] $s $railV
+drop [gatex XMT 5] $gy $pcD
+
+# The pair is split into halves placed XM1 XM2 XM2 XM1 in its own well.
+foreach {name x input out} {XM1A 51.0 npD outnD XM2A 53.5 nnD outpD XM2B 56.0 nnD outpD XM1B 58.5 npD outnD} {
+    mos $name pmos $x 93.595 3.33 0.13 3
+    lassign [pins $name 0.8] d s gy
+    drop [column $name 0] $d [set $out]
+    drop [column $name 3] $s $tailD
+    drop $x $gy [set $input]
+}
+drop 49.6 $railN $nwD
+
+# CMFB input pair, XMCC XMCR XMCR XMCC in the ctail well
+foreach {name x input out} {XMCCA 66.0 cmD dcD XMCRA 68.0 vrefD drD XMCRB 70.0 vrefD drD XMCCB 72.0 cmD dcD} {
+    mos $name pmos $x 93.595 12 0.5 1
+    lassign [pins $name 3.0] d s gy
+    drop [column $name 0] $d [set $out]
+    drop [column $name 1] $s $railT
+    hwire $gy $x [expr {$x + 0.9}]
+    drop [expr {$x + 0.9}] $gy [set $input]
+}
+drop 64.9 $railT $ctailD
+
+# LOADS, SENSE AND FILTER RESISTORS
+set rbottom 118.0
+foreach {name type x w l} {XRLP rppd 85 1 21.9 XRLN rppd 87 1 21.9 XRSP1 rppd 89 1 75 XRSP2 rppd 91 1 75
+                           XRSN1 rppd 93 1 75 XRSN2 rppd 95 1 75 XRRF rppd 97 1 58 XRNW rhigh 99 0.5 50} {
+    res $name $type $x [expr {$rbottom + $l / 2.0}] $w $l
+}
+foreach {name track} {XRLP outpD XRLN outnD XRSP1 outpD XRSP2 cmD XRSN1 outnD XRSN2 cmD XRRF vrefD XRNW nwD} {
+    drop [lindex $::res($name) 0] [rend $name bottom $levelP] [set $track]
+}
+foreach {a b} {XRSP1 XRSP2 XRSN1 XRSN2} {
+    set y [rend $a top $levelP]; rend $b top $levelP
+    hwire $y [lindex $::res($a) 0] [lindex $::res($b) 0]
+}
+foreach {name track} {XRLP vssD XRLN vssD XRRF vssD XRNW vddD} {
+    set x [lindex $::res($name) 0]
+    set y [rend $name top $levelP]
+    hwire $y $x [expr {$x + 0.8}]
+    drop [expr {$x + 0.8}] $y [set $track]
+}
+
+# CAPACITORS
+# Each takes both plates out on its left, and its Metal4 landings run straight down to channel D.
+foreach {name w n left bottom top bottomplate} {
+    XCPC 35 2 108 118 pcD vddD
+    XCNP 4.15 1 190 118 outpD npD
+    XCNN 4.15 1 200 118 outnD nnD
+    XCRF 30 2 116 196 vrefD vssD
+    XCNW 18 2 186 196 nwD vssD
+    XCPB 20 2 124 264 pbD vddD
+    XCLP 16.4 1 175 264 outpD vssD
+    XCLN 16.4 1 212 264 outnD vssD} {
+    set half [expr {($n * ($w + 1.8) - 0.6) / 2.0}]
+    cap $name [expr {$left + $half}] [expr {$bottom + $half}] $w $n $n
+    if {$w < 10} {
+        set yt [expr {$bottom + $half - 1.0}]; set yb [expr {$bottom + $half + 1.5}]
+    } else {
+        set yt [expr {$bottom + 2.8}]; set yb [expr {$bottom + 5.8}]
+    }
+    lassign [tabs $name -1 $yt $yb] xt yt xb yb
+    landing $xt $yt [set $top]
+    landing $xb $yb [set $bottomplate]
+}
+
+foreach track {pbD pcD tailD ctailD dcD drD vrefD npD nnD outpD outnD cmD nwD vddD vssD} {
+    set xs {}
+    foreach {ends} [dict get {
+        pbD {3.0 119.8} pcD {11.56 103.8} tailD {33.12 59.265} ctailD {24.12 64.9} dcD {5.56 71.56} drD {8.56 69.56}
+        vrefD {20.31 111.8} npD {51.0 188.5} nnD {53.5 198.5} outpD {52.735 185.8} outnD {50.235 207.8} cmD {66.9 95.0}
+        nwD {49.6 181.8} vddD {2.0 122.5} vssD {1.0 210.5}} $track] { lappend xs $ends }
+    hwire [set $track] {*}$xs
+}
+pin outp metal3 100.0 $outpD
+pin outn metal3 100.0 $outnD
+
 # LEFT LANES
-drop $vssX $rail1 $vssA $rail3
-drop $vddX $vddA $vddC
+drop $vssX $rail1 $vssA $rail3 $rail5 $vssD
+drop $vddX $vddA $vddC $railV $vddD
 drop $pbX $pbA $pbD
 
 # SAVE
 select top cell
 cellname writeable canceller true
-gds write $folder/canceller.gds
-puts "wrote $folder/canceller.gds"
+gds write $folder/canceller_magic.gds
+set file [open $folder/rhigh.txt w]
+puts $file [join $rhigh \n]
+close $file
+puts "wrote $folder/canceller_magic.gds"
