@@ -11,7 +11,7 @@ else
 SIM_CORNERS := $(CORNER)
 endif
 
-.PHONY: sim test pytest signoff logs results plots crossings dc-table review layout model datasheet clean
+.PHONY: sim test pytest signoff logs results plots crossings dc-table review layout layout-gds layout-plot model datasheet clean
 
 # CHANNEL AT 25 FC
 sim:
@@ -79,8 +79,25 @@ review:
 	   for corner in typ fast; do signoff sim benches/diagnostics.toml residual --corner $$corner; \
 	     signoff sim benches/diagnostics.toml residual_fine --corner $$corner; done; } 2>&1 | tee $(RECORDS)/review.txt
 
+# DRAWN CANCELLER
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout-gds:
+	@mkdir -p build/layout
+	rm -f build/layout/canceller_magic.gds build/layout/canceller.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/canceller.tcl </dev/null > build/layout/magic.log 2>&1
+	@grep -q '^wrote build/layout/canceller_magic.gds' build/layout/magic.log || { grep -i error build/layout/magic.log >&2; echo "magic did not finish, see build/layout/magic.log" >&2; exit 1; }
+	$(KLAYOUT_PYTHON) layout/gds_fix.py build/layout/canceller_magic.gds build/layout/rhigh.txt build/layout/canceller.gds
+
+layout: layout-gds
+	signoff run signoff/weytail_canceller.toml --only drc,lvs,pex
+
+layout-plot: layout-gds
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/canceller.gds doc/plots/canceller_layout.png
+
 # NOT BUILT YET
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 clean:

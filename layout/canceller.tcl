@@ -1,5 +1,5 @@
 # Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/canceller.tcl
-set folder [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set folder build/layout
 file mkdir $folder
 drc off
 crashbackups stop
@@ -26,7 +26,10 @@ proc vwire {x y1 y2 {t 0.3} {layer metal4}} {
 }
 proc drop {x args} {
     vwire $x [tcl::mathfunc::min {*}$args] [tcl::mathfunc::max {*}$args]
-    foreach y $args { sq via3 $x $y }
+    foreach y $args {
+        sq metal3 $x $y 0.3 0.5
+        sq via3 $x $y
+    }
 }
 proc pin {name layer x y} {
     box [g $x]um [g $y]um [g $x]um [g $y]um
@@ -45,9 +48,10 @@ proc device {name type x y args} {
     select clear
 }
 
-# A MOS has its gate contacts on top only, which moves the channel 95 nm below the origin.
+# A MOS has its gate contacts on top only, which moves the channel 95 nm below the origin. Its gate
+# gets no Via1 from the generator, whose Metal2 there would sit 0.15 um from the drain and source strips.
 proc mos {name type x y w l nf} {
-    device $name sg13_lv_$type $x $y w $w l $l nf $nf topc 1 botc 0 conn_gates 1 guard 0
+    device $name sg13_lv_$type $x $y w $w l $l nf $nf topc 1 botc 0 conn_gates 1 guard 0 viagate 0
     set ::dev($name) [list $x [expr {$y - 0.095}] $w [expr {$l + 0.38}] $nf]
 }
 proc column {name j} {
@@ -69,10 +73,17 @@ proc strap {name term offset} {
     hwire $y [lindex $xs 0] [lindex $xs end]
     return $y
 }
+# Metal1 rises from each gate contact to a Via1 and Via2 stack, clear of the Metal2 strips.
 proc gatebar {name} {
     lassign $::dev($name) x yc w pitch nf
-    set y [expr {$yc + $w / 2.0 + 0.22}]
-    for {set k 0} {$k < $nf} {incr k} { sq via2 [gatex $name $k] $y 0.2 0.29 }
+    set y [expr {$yc + $w / 2.0 + 0.62}]
+    for {set k 0} {$k < $nf} {incr k} {
+        set c [gatex $name $k]
+        rect metal1 [expr {$c - 0.15}] [expr {$yc + $w / 2.0 + 0.12}] [expr {$c + 0.15}] [expr {$y + 0.15}]
+        sq metal2 $c $y 0.3 0.5
+        sq via1 $c $y 0.2 0.3
+        sq via2 $c $y 0.2 0.3
+    }
     hwire $y [gatex $name 0] [gatex $name [expr {$nf - 1}]]
     return $y
 }
@@ -143,11 +154,12 @@ proc landing {x y to} {
 }
 
 # Substrate (p) and well (n) tie strips, with a Metal3 rail on the upper half
-proc tap {kind x1 x2 y} {
+proc tap {kind x1 x2 y {first {}}} {
     rect [expr {$kind eq "p" ? "psd" : "nsd"}] $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
     rect metal1 [expr {$x1 + 0.07}] [expr {$y - 0.43}] [expr {$x2 - 0.07}] [expr {$y + 0.43}]
     rect [expr {$kind eq "p" ? "psc" : "nsc"}] [expr {$x1 + 0.12}] [expr {$y - 0.32}] [expr {$x2 - 0.12}] [expr {$y - 0.08}]
-    for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 1.3} {set x [expr {$x + 2.5}]} {
+    if {$first eq ""} { set first [expr {$x1 + 0.5}] }
+    for {set x $first} {$x <= $x2 - 1.05} {set x [expr {$x + 2.5}]} {
         sq via1 $x [expr {$y + 0.2}]
         rect metal2 [expr {$x - 0.15}] [expr {$y + 0.05}] [expr {$x + 0.75}] [expr {$y + 0.35}]
         sq via2 [expr {$x + 0.6}] [expr {$y + 0.2}]
@@ -173,21 +185,21 @@ set vssX 1.0; set vddX 2.0; set pbX 3.0
 
 # BIAS, SINKS AND FOLLOWERS
 set rail1 [tap p 0.6 63.0 1.2]
-mos XMB0 nmos 6.0 9.595 6 1 1
-mos XMB1 nmos 9.0 9.595 6 1 1
-mos XMSP nmos 20.0 9.595 10 1 12
-mos XMSN nmos 38.0 9.595 10 1 12
-mos XMFP nmos 56.0 9.595 12 0.3 4
-mos XMFN nmos 60.0 9.595 12 0.3 4
+mos XMB0 nmos 6.0 9.095 6 1 1
+mos XMB1 nmos 9.0 9.095 6 1 1
+mos XMSP nmos 20.0 9.095 10 1 12
+mos XMSN nmos 38.0 9.095 10 1 12
+mos XMFP nmos 56.0 9.095 12 0.3 4
+mos XMFN nmos 60.0 9.095 12 0.3 4
 
 foreach name {XMB0 XMB1} {
     set d [strap $name D 1.5]; set s [strap $name S -1.5]; set gy [gatebar $name]
     drop [column $name 1] $s $rail1
 }
-drop [column XMB0 0] 11.0 $ibA
-drop [gatex XMB0 0] [expr {9.5 + 3.22}] $ibA
-drop [column XMB1 0] 11.0 $pbA
-drop [gatex XMB1 0] [expr {9.5 + 3.22}] $ibA
+drop [column XMB0 0] $d $ibA
+drop [gatex XMB0 0] $gy $ibA
+drop [column XMB1 0] $d $pbA
+drop [gatex XMB1 0] $gy $ibA
 
 foreach {name out col} {XMSP fpA 0 XMSN fnA 12} {
     set d [strap $name D 2.5]; set s [strap $name S -2.5]; set gy [gatebar $name]
@@ -346,7 +358,7 @@ foreach {k x} {0 32.0 1 34.0 2 36.0} {
     mos XI${k}P pmos [expr {$x + 8.0}] 66.595 1 0.13 1
 }
 rect nwell 38.6 61.95 46.4 68.4
-set railW [tap n 39.0 46.0 62.7]
+set railW [tap n 39.0 46.0 62.7 44.9]
 drop 46.0 $railW $vddC
 foreach {k x} {0 32.0 1 34.0 2 36.0} {
     set track [set t${k}C]
@@ -507,7 +519,7 @@ foreach {name track} {XRLP vssD XRLN vssD XRRF vssD XRNW vddD} {
 foreach {name w n left bottom top bottomplate} {
     XCPC 35 2 108 118 pcD vddD
     XCNP 4.15 1 190 118 outpD npD
-    XCNN 4.15 1 200 118 outnD nnD
+    XCNN 4.15 1 206 118 outnD nnD
     XCRF 30 2 116 196 vrefD vssD
     XCNW 18 2 186 196 nwD vssD
     XCPB 20 2 124 264 pbD vddD
@@ -529,7 +541,7 @@ foreach track {pbD pcD tailD ctailD dcD drD vrefD npD nnD outpD outnD cmD nwD vd
     set xs {}
     foreach {ends} [dict get {
         pbD {3.0 119.8} pcD {11.56 103.8} tailD {33.12 59.265} ctailD {24.12 64.9} dcD {5.56 71.56} drD {8.56 69.56}
-        vrefD {20.31 111.8} npD {51.0 188.5} nnD {53.5 198.5} outpD {52.735 185.8} outnD {50.235 207.8} cmD {66.9 95.0}
+        vrefD {20.31 111.8} npD {51.0 188.5} nnD {53.5 204.5} outpD {52.735 185.8} outnD {50.235 207.8} cmD {66.9 95.0}
         nwD {49.6 181.8} vddD {2.0 122.5} vssD {1.0 210.5}} $track] { lappend xs $ends }
     hwire [set $track] {*}$xs
 }
