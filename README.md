@@ -62,7 +62,9 @@ Outside CI, `make crossings` runs the short benches at the crossings of the rang
 ss at -40 C with best-case passives, ff at 85 C with worst-case passives), `make dc-table` writes the
 operating point table doc/dc_table.md, `make review` reruns the block decks that the design review asks
 for, and `make results` writes doc/results.md from the last sign-off run. Each keeps what it printed under
-build/records/. `make layout`, `make model` and `make datasheet` are not built yet and fail.
+build/records/. `make layout-gds` draws the canceller (build/layout/canceller.gds), `make layout` also runs
+its DRC, LVS and extraction, and `make layout-plot` draws doc/plots/canceller_layout.png (doc/notes/layout.md).
+`make model` and `make datasheet` are not built yet and fail.
 
 The project needs, on the machine: ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, GNU make, Python 3
 with numpy, scipy, matplotlib and pytest (requirements.txt, from PyPI), and `signoff`, the sign-off tool
