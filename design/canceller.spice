@@ -102,7 +102,7 @@ XMDM pc dc vss vss sg13_lv_nmos w=6u l=0.5u               ; 1:1 copy of XMDC int
 XMPC pc pc vdd vdd sg13_lv_pmos w=12u l=0.6u ng=2         ; pc diode, 1/10 of XMT, same L
 XCPC pc vdd cap_cmim w=70u l=70u                          ; CMFB dominant pole, pc on vdd at 22 MHz
 XMRF vref pb vdd vdd sg13_lv_pmos w=10u l=1u              ; vref current, 1:1 with XMP0
-XRRF vref vss vss rppd w=1u l=58u                         ; 15 kohm, vref 0.18 V for pair margin at ffhot_low
+XRRF vref vss vss rppd w=1u l=62u                         ; 16 kohm, vref 0.19 V for pair margin at ffhot_low
 XCRF vref vss cap_cmim w=60u l=60u                        ; 5.4 pF, vref pole 1.2 MHz, below the CMFB band
 
 .ends canceller

@@ -17,8 +17,10 @@ XCPL pl vdd cap_cmim w=30u l=30u                        ; 1.35 pF, holds pl on v
 * where the canceller output sits at 0.41 V. XMT is long and narrow to keep its gds, its drain
 * junction and its share of the pb error small.
 XMT tail pb vdd vdd sg13_lv_pmos w=204u l=1u ng=17      ; ratio 17 to XMP0, W for ffhot_low margin
-XM1 outn inp tail tail sg13_lv_pmos w=80u l=0.2u ng=8   ; gain 2.92 with 2.0 kohm loads
-XM2 outp inn tail tail sg13_lv_pmos w=80u l=0.2u ng=8   ; matches XM1
+XM1 outn inp tail nw sg13_lv_pmos w=80u l=0.2u ng=8     ; gain 2.92 with 2.0 kohm loads
+XM2 outp inn tail nw sg13_lv_pmos w=80u l=0.2u ng=8     ; matches XM1
+XRNW vdd nw vss rhigh w=0.5u l=100u                     ; well RC to a quiet vdd, 0.3 Mohm
+XCNW nw vss cap_cmim w=40u l=40u                        ; 2.4 pF, well corner near 0.2 MHz
 XRLP outp vx vss rppd w=2u l=15.7u                      ; 2.0 kohm, gain and 2.15 ns pole
 XRLN outn vx vss rppd w=2u l=15.7u                      ; matches XRLP
 * The resistor under the diode restores the output CM that the larger feedback current takes away.

@@ -13,8 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import baseline, measure
 from . import loops as loop_gain
-from . import measure
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
@@ -48,12 +48,25 @@ def pulse(args):
 
 def residual(args):
     figures = {}
+    records = {}
     for charge in ("2", "60"):
-        record = table(args.dir, f"residual_{charge}.dat")
+        records[charge] = record = table(args.dir, f"residual_{charge}.dat")
         vcanc = measure.column(record, "vcanc")
         figures[charge] = measure.residual_pct(record["time"], vcanc, args.start)
         show(f"r{charge}_pct", figures[charge])
     show("spread_pct", abs(figures["60"] - figures["2"]))
+
+    # Undershoot behind the restorer: a fraction of the peak inside its zone (2 fC), volts above it (60 fC)
+    small, large = records["2"], records["60"]
+    _, fraction = baseline.undershoot(small["time"], measure.column(small, "vout"), args.start)
+    show("undershoot_2_pct", -100 * fraction)
+    depth, fraction = baseline.undershoot(large["time"], measure.column(large, "vout"), args.start)
+    show("undershoot_60_mv", -1e3 * depth)
+    show("undershoot_60_fc", -60 * fraction)
+    tau, _, _, misfit = baseline.loop_time_constant(small["time"], measure.column(small, "vcanc"),
+                                                    measure.column(small, "vout"), args.start)
+    show("restorer_tau_ns", 1e9 * tau)
+    show("restorer_fit_pct", 100 * misfit)
 
 
 def noise(args):

@@ -9,14 +9,16 @@ Xbed near pad supply outp outn 0 testbed
 optran 1 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames
-save v(xbed.xchan.canc_p) v(xbed.xchan.canc_n)
+save v(xbed.xchan.canc_p) v(xbed.xchan.canc_n) v(outp) v(outn)
 tran 20p 250n 0 20p
 let vcanc = v(xbed.xchan.canc_p) - v(xbed.xchan.canc_n)
-wrdata residual_2.dat vcanc
+let vout = v(outp) - v(outn)
+wrdata residual_2.dat vcanc vout
 alterparam charge=60f
 reset
-save v(xbed.xchan.canc_p) v(xbed.xchan.canc_n)
+save v(xbed.xchan.canc_p) v(xbed.xchan.canc_n) v(outp) v(outn)
 tran 20p 250n 0 20p
 let vcanc = v(xbed.xchan.canc_p) - v(xbed.xchan.canc_n)
-wrdata residual_60.dat vcanc
+let vout = v(outp) - v(outn)
+wrdata residual_60.dat vcanc vout
 .endc
