@@ -11,10 +11,9 @@ import re
 import sys
 from pathlib import Path
 
-from . import command
+from . import command, probes
 
 ROOT = Path(__file__).resolve().parents[1]
-MOS = re.compile(r"^(x\S+)\s+.*\b(sg13_lv_nmos|sg13_lv_pmos)\b", re.IGNORECASE)
 INSTANCE = re.compile(r"^(x\S+)\s+(.*\S)\s*$", re.IGNORECASE)
 
 
@@ -29,14 +28,31 @@ def instances(root=ROOT):
     return found
 
 
-def devices(root=ROOT):
-    """(instance path, model) of every MOS device in the channel, from the schematics."""
+def devices(netlist, root=ROOT):
+    """(instance path, model) of every MOS device in the channel, from the netlist that is simulated.
+
+    The cells come from signoff's netlist rather than from design/, because a drawn cell is simulated
+    as its extraction, whose devices are renumbered.
+    """
+    cells = {}
+    cell = None
+    for line in probes.logical_lines(netlist):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            cell = words[1].lower()
+            cells[cell] = []
+        elif keyword == ".ends":
+            cell = None
+        elif cell and not keyword.startswith(".") and keyword[0] in "xm":
+            model = probes.nodes_and_rest(words)[1][0].lower()
+            if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                cells[cell].append((keyword, model))
     found = []
     for instance, cell, _ in instances(root):
-        for inner in (root / "design" / f"{cell}.spice").read_text().splitlines():
-            device = MOS.match(inner)
-            if device:
-                found.append((f"{instance}.{device[1].lower()}", device[2].lower()))
+        if cell.lower() not in cells:
+            raise ValueError(f"the netlist has no cell {cell}")
+        found += [(f"{instance}.{name}", model) for name, model in cells[cell.lower()]]
     return found
 
 
@@ -83,7 +99,11 @@ def main(argv=None):
         print(f"weytail.dctable: {problem}", file=sys.stderr)
         return 2
     folder = Path(args.dir)
-    found, net_names = devices(), nets()
+    try:
+        found, net_names = devices(Path(args.netlist).read_text()), nets()
+    except (OSError, ValueError) as error:
+        print(f"weytail.dctable: {error}", file=sys.stderr)
+        return 1
     (folder / "dc.sp").write_text(deck(Path(args.header).resolve(), Path(args.netlist).resolve(), found, net_names))
     lines, failed = command.ngspice(folder, "dc.sp", "dc.log")
     levels, margins = parse("\n".join(lines))
