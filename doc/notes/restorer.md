@@ -21,7 +21,20 @@ Benches drive the inputs through 5 kohm at the canceller output CM that the chan
 
 ## Loop time constant
 
-We set the loop crossover near 23 ns at typ (17.1 ns at slow, 31.7 ns at ffhot_low). The longer time constant cuts less of the short pulse, which lowers the ENC, and it keeps every extra pole (sense output, mirrors, the 2.15 ns output) well above crossover. When this time constant was chosen, the ENC at typ was 1713 e against 2147 e with the round-1 restorer (noise, typ, both runs on the same upstream blocks). A longer time constant would push fast and ffhot_low further past 30 ns.
+We set the loop crossover near 23 ns at typ (17.1 ns at slow, 31.7 ns at ffhot_low). Inside its zone (a 2 fC hit stays inside it at every corner) the loop is linear and acts on the canceller output as one high-pass, so the undershoot is a fixed fraction of the peak. Above the zone the transconductor slews at its current limit, and the undershoot grows slowly with charge. The residual bench prints both, and it fits the in-zone time constant (`restorer_tau_ns`) to the 2 fC record as a high-pass and a low-pass acting on the canceller output. The fit leaves an rms error of about 2% of the peak, because the loop has a second pole in the sense stage.
+
+C_I sets the time constant. We tried four sizes at typ, each with `signoff sim signoff/weytail.toml BENCH --corner typ` for the residual, pulse, noise and loops benches, on the channel as it stood after the canceller's common-mode change:
+
+| XCI | Fitted time constant | Undershoot at 2 fC | Undershoot at 60 fC | Output residual at 25 fC, code 4 | ENC | Baseline loop margin |
+|---|---|---|---|---|---|---|
+| 34 um square (1.7 pF) | 6.0 ns (poor fit, 3.7%) | 52.2% | 8.37 mV (2.88 fC) | -0.26% | 1933 e | 53.2 deg |
+| 46 um square (3.2 pF) | 18.2 ns | 31.4% | 5.28 mV (1.81 fC) | -0.53% | 1758 e | 68.7 deg |
+| 56 um square (4.7 pF) | 30.8 ns | 21.9% | 4.18 mV (1.43 fC) | -1.35% | 1699 e | 75.3 deg |
+| 66 um square (6.5 pF) | 45.4 ns | 15.9% | 3.53 mV (1.21 fC) | -1.91% | 1666 e | 79.4 deg |
+
+We kept 46 um. A longer time constant lowers the undershoot and the ENC, but the undershoot's recovery then sits under the 100 ns point, so the channel residual grows by about 0.7% of the peak per 12 ns of time constant at typ, and the fast and ffhot_low corners run 30 to 40% longer than typ. With 56 um the trimmed residual at those corners would come within about 1% of its 2.5% limit. A shorter time constant loses the loop's margin (53 deg at 34 um). Inside the zone the loop is a linear high-pass, so its mean output is zero and the baseline shift at rate depends on the time constant only through the hits that leave the zone. That figure needs the model's rate bench, which is not built yet, so the choice does not weigh it.
+
+Any slow servo added to the chain later must keep its time constant above about 130 us, so that its share of the canceller's late tail stays near 0.01% of the peak.
 
 ## Measured figures
 
