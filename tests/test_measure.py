@@ -185,8 +185,8 @@ def test_trim_search_picks_the_flattest_tail(tmp_path, time):
     for code, residual in ((3, 2.0), (4, -0.5), (5, 1.0)):
         write_record(tmp_path / f"trim_{code}.dat", time, vcanc=shaped(time, residual=residual),
                      vout=shaped(time, residual=residual / 2))
-    rms, chosen, channel_residual, peak_time = trim.search(tmp_path, [3, 4, 5])
-    assert chosen == 4
-    assert channel_residual == pytest.approx(0.25, abs=0.01)
-    assert peak_time == pytest.approx(PEAK_TIME, abs=20e-12)
-    assert rms[3] > rms[5] > rms[4]
+    found = trim.search(tmp_path, [3, 4, 5])
+    assert found.code == 4
+    assert found.residual == pytest.approx(0.25, abs=0.01)
+    assert found.peak_time == pytest.approx(PEAK_TIME, abs=20e-12)
+    assert found.rms[3] > found.rms[5] > found.rms[4]

@@ -4,12 +4,19 @@ import math
 from pathlib import Path
 
 import numpy as np
+from scipy import optimize
 
 ELECTRON = 1.602176634e-19
 BASELINE_WINDOW = 10e-9
 RESIDUAL_DELAY = 100e-9
 TAIL_START = 20e-9
 TAIL_STOP = 300e-9
+LATE_START = 150e-9
+LATE_STOP = 300e-9
+NETWORK_POLE = 58.82e-9  # canceller network at code 4, nominal rhigh and cmim
+POLE_SPREAD = (0.5, 2.0)  # the kit's rhigh*cmim spread of 0.59 to 1.60, with room for the pole error
+UPSTREAM_TAIL = (60e-9, 1e-6)
+TAIL_SEPARATION = 1.25  # least upstream tail over the slowest network pole
 
 
 class MeasurementError(ValueError):
@@ -133,6 +140,92 @@ def tail_rms_pct(time, value, start, first=TAIL_START, last=TAIL_STOP):
 
 
 # TRIM
+
+def network_scale(code):
+    """Canceller network pole at a code over its pole at code 4."""
+    return (0.8 + 0.0571 * code) / (0.8 + 0.0571 * 4)
+
+
+def late_window(time, value, start, first=LATE_START, last=LATE_STOP, points=601):
+    """Time from the window start, level above the baseline and peak height, from first to last after the peak."""
+    base = baseline(time, value, start)
+    peak_time, height = peak(time, value, start)
+    if height == 0:
+        raise MeasurementError("no pulse")
+    begin, end = start + peak_time + first, start + peak_time + last
+    if end > time[-1]:
+        raise MeasurementError(f"record does not reach {end:g} s")
+    grid = np.linspace(begin, end, points)
+    return grid - begin, np.interp(grid, time, value) - base, height
+
+
+def _tail_model(windows, network_pole, upstream_tail):
+    """Least-squares fit of every code's window for a given pair of time constants; (residual, constant)."""
+    codes = sorted(windows)
+    rows = sum(len(windows[code][0]) for code in codes)
+    design = np.zeros((rows, 2 * len(codes) + 1))
+    target = np.zeros(rows)
+    row = 0
+    for index, code in enumerate(codes):
+        offset, level = windows[code][:2]
+        span = slice(row, row + len(offset))
+        design[span, 2 * index] = np.exp(-offset / (network_pole * network_scale(code)))
+        design[span, 2 * index + 1] = np.exp(-offset / upstream_tail)
+        target[span] = level
+        row += len(offset)
+    design[:, -1] = 1
+    solution, *_ = np.linalg.lstsq(design, target, rcond=None)
+    return float(np.sum((design @ solution - target) ** 2)), float(solution[-1])
+
+
+def tail_constant(windows):
+    """Constant under the late windows of several codes in volts, the network pole at code 4 and the upstream tail.
+
+    windows maps each code to (time from the window start, level above the baseline). Every window is fitted
+    as A exp(-t/tau) + B exp(-t/T) + C with tau the network pole scaled by code, T the integrators' tail that
+    the zero should cancel, and tau, T and C shared by the codes. A and B are each code's own.
+    Over 150 ns one record cannot tell T from a constant, so C is taken from codes whose poles differ.
+    """
+    if len(windows) < 3:
+        raise MeasurementError(f"the tail constant needs at least three codes, got {len(windows)}")
+    slowest = max(network_scale(code) for code in windows)
+    poles = NETWORK_POLE * np.geomspace(*POLE_SPREAD, 41)
+    tails = np.geomspace(*UPSTREAM_TAIL, 61)
+    best = None
+    for pole in poles:
+        for tail in tails[tails >= TAIL_SEPARATION * pole * slowest]:
+            residual, _ = _tail_model(windows, pole, tail)
+            if best is None or residual < best[0]:
+                best = (residual, pole, tail)
+    if best is None:
+        raise MeasurementError("no pair of time constants to fit")
+
+    # Refine from the best grid point, staying inside the grid.
+    def cost(logs):
+        pole, tail = np.exp(logs)
+        if tail < TAIL_SEPARATION * pole * slowest:
+            return np.inf
+        return _tail_model(windows, pole, tail)[0]
+
+    bounds = [tuple(np.log(NETWORK_POLE * np.array(POLE_SPREAD))), tuple(np.log(UPSTREAM_TAIL))]
+    refined = optimize.minimize(cost, np.log(best[1:]), method="Nelder-Mead", bounds=bounds,
+                                options={"xatol": 1e-4, "fatol": 1e-12 * best[0], "maxiter": 400})
+    pole, tail = np.exp(refined.x) if refined.fun <= best[0] else best[1:]
+
+    # A time constant on its bound means that the windows do not hold both decays, and the constant is then
+    # whatever the bound makes it, so the fit is refused.
+    def near(value, edge):
+        return abs(math.log(value / edge)) < 0.01
+
+    if any(near(pole, NETWORK_POLE * edge) for edge in POLE_SPREAD) or \
+            any(near(tail, edge) for edge in (*UPSTREAM_TAIL, TAIL_SEPARATION * pole * slowest)):
+        raise MeasurementError(f"tail fit ends on a bound (network pole {pole:.3g} s at code 4, "
+                               f"upstream tail {tail:.3g} s)")
+    residual, constant = _tail_model(windows, pole, tail)
+    if not all(math.isfinite(number) for number in (residual, constant)):
+        raise MeasurementError("tail fit gave no finite constant")
+    return constant, float(pole), float(tail)
+
 
 def best_code(rms_by_code):
     """The code with the least tail rms; a tie goes to the code nearer the untrimmed state 4."""

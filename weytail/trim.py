@@ -1,5 +1,6 @@
-"""Trim search: the channel at 25 fC for each canceller code, the code with the least tail rms at the
-canceller output, and the channel output's residual and peaking time at that code.
+"""Trim search: the channel at 25 fC for each canceller code, the code with the least late-tail rms at the
+canceller output once the slow high-passes' constant is taken out, and the channel output's residual and
+peaking time at that code.
 
     python3 -m weytail.trim [--codes 0 1 ... 7]
 
@@ -9,7 +10,10 @@ $SIGNOFF_DIR. Prints 'name = value' lines; exits non-zero when a simulation or a
 
 import os
 import sys
+from collections import namedtuple
 from pathlib import Path
+
+import numpy as np
 
 from . import command, measure
 
@@ -54,18 +58,25 @@ def runs(codes, vdd):
                    for code in codes)
 
 
+Search = namedtuple("Search", "rms code residual peak_time tail constant")
+
+
 def search(folder, codes, start=HIT_START):
-    """Tail rms for each code, the chosen code, and the channel figures at it."""
-    rms = {}
+    """Late-tail rms for each code, the chosen code, and the figures at it, rms and constant in % of the peak."""
+    windows = {}
     for code in codes:
         record = measure.read_table(Path(folder) / f"trim_{code}.dat")
-        rms[code] = measure.tail_rms_pct(record["time"], measure.column(record, "vcanc"), start)
+        windows[code] = measure.late_window(record["time"], measure.column(record, "vcanc"), start)
+    constant, _, _ = measure.tail_constant(windows)
+    rms = {code: 100 * float(np.sqrt(np.mean((level - constant) ** 2))) / abs(height)
+           for code, (_, level, height) in windows.items()}
     chosen = measure.best_code(rms)
+
     record = measure.read_table(Path(folder) / f"trim_{chosen}.dat")
     vout = measure.column(record, "vout")
     peak_time, _ = measure.peak(record["time"], vout, start)
     residual = abs(measure.residual_pct(record["time"], vout, start))
-    return rms, chosen, residual, peak_time
+    return Search(rms, chosen, residual, peak_time, rms[chosen], 100 * constant / windows[chosen][2])
 
 
 def main(argv=None):
@@ -90,15 +101,17 @@ def main(argv=None):
         print(f"weytail.trim: ngspice failed: {failed[:3]}; see {folder / 'trim.log'}", file=sys.stderr)
         return 1
     try:
-        rms, chosen, residual, peak_time = search(folder, args.codes)
+        found = search(folder, args.codes)
     except measure.MeasurementError as error:
         print(f"weytail.trim: {error}", file=sys.stderr)
         return 1
-    for code, value in sorted(rms.items()):
+    for code, value in sorted(found.rms.items()):
         print(f"rms_code{code}_pct = {value:.6g}")
-    print(f"code = {chosen}")
-    print(f"residual_pct = {residual:.6g}")
-    print(f"peak_ns = {1e9 * peak_time:.6g}")
+    print(f"code = {found.code}")
+    print(f"tail_pct = {found.tail:.6g}")
+    print(f"constant_pct = {found.constant:.6g}")
+    print(f"residual_pct = {found.residual:.6g}")
+    print(f"peak_ns = {1e9 * found.peak_time:.6g}")
     return 0
 
 
