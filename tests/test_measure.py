@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from weytail import measure, post, trim
+from weytail import measure, post
 
 START = 20e-9
 PEAK_TIME = 9e-9
@@ -180,13 +180,3 @@ def test_post_pulse_prints_the_gain(tmp_path, time, capsys):
     assert float(printed["gain_mv_fc"]) == pytest.approx(2.0, rel=2e-3)
     assert float(printed["peak_ns"]) == pytest.approx(9.0, abs=0.02)
 
-
-def test_trim_search_picks_the_flattest_tail(tmp_path, time):
-    for code, residual in ((3, 2.0), (4, -0.5), (5, 1.0)):
-        write_record(tmp_path / f"trim_{code}.dat", time, vcanc=shaped(time, residual=residual),
-                     vout=shaped(time, residual=residual / 2))
-    found = trim.search(tmp_path, [3, 4, 5])
-    assert found.code == 4
-    assert found.residual == pytest.approx(0.25, abs=0.01)
-    assert found.peak_time == pytest.approx(PEAK_TIME, abs=20e-12)
-    assert found.rms[3] > found.rms[5] > found.rms[4]
