@@ -1,0 +1,153 @@
+import math
+
+import numpy as np
+import pytest
+
+from weytail import measure, post
+
+START = 20e-9
+
+
+def write_record(path, scale_name, scale, **columns):
+    names, values = [scale_name], [scale]
+    for name, column in columns.items():
+        if np.iscomplexobj(column):
+            names += [name, name]
+            values += [column.real, column.imag]
+        else:
+            names.append(name)
+            values.append(column)
+    rows = np.column_stack(values)
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows) + "\n")
+
+
+def figures(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+# LOOPS
+
+FREQUENCY = np.logspace(3, 10, 2001)
+
+
+def loop_gain(second_pole):
+    s = 2j * np.pi * FREQUENCY
+    return 1000 / ((1 + s / (2 * np.pi * 1e4)) * (1 + s / (2 * np.pi * second_pole)))
+
+
+def write_probe(folder, stem, gain, drive_is_plus, inject_at_input):
+    # Equal voltage and current ratios X give Middlebrook's T = (X - 1) / 2.
+    ratio = 2 * gain + 1
+    toward_input = ratio / (ratio + 1) if inject_at_input else -1 / (ratio + 1)
+    current = toward_input if drive_is_plus else -toward_input
+    write_record(folder / f"{stem}_v.dat", "frequency", FREQUENCY, vdrive=-ratio, vinput=np.ones_like(ratio))
+    write_record(folder / f"{stem}_i.dat", "frequency", FREQUENCY, iprobe=current)
+
+
+@pytest.mark.parametrize("poles", [(3e7, 1e7, 3e6), (3e6, 1e7, 3e7), (1e7, 3e6, 3e7)])
+def test_loops_report_the_least_margin(tmp_path, capsys, poles):
+    expected = {}
+    for kind, probes in post.LOOPS.items():
+        for (stem, drive_is_plus, inject_at_input), pole in zip(probes, poles if len(probes) > 1 else (2e7,)):
+            gain = loop_gain(pole)
+            write_probe(tmp_path, stem, gain, drive_is_plus, inject_at_input)
+            expected[stem] = measure.phase_margin_deg(FREQUENCY, gain)
+    assert post.main(["loops", "--dir", str(tmp_path)]) == 0
+    printed = figures(capsys)
+    cmfb = [stem for stem, *_ in post.LOOPS["cmfb"]]
+    for stem in cmfb:
+        assert printed[f"{stem.removeprefix('loop_')}_pm_deg"] == pytest.approx(expected[stem], abs=0.01)
+    assert printed["cmfb_pm_deg"] == pytest.approx(min(expected[stem] for stem in cmfb), abs=0.01)
+    assert printed["preamp_pm_deg"] == pytest.approx(expected["loop_preamp"], abs=0.01)
+    assert printed["blr_pm_deg"] == pytest.approx(expected["loop_blr"], abs=0.01)
+    assert max(expected[stem] for stem in cmfb) - printed["cmfb_pm_deg"] > 10
+
+
+def test_loops_fail_on_a_missing_probe(tmp_path):
+    for kind, probes in post.LOOPS.items():
+        for stem, drive_is_plus, inject_at_input in probes:
+            write_probe(tmp_path, stem, loop_gain(1e7), drive_is_plus, inject_at_input)
+    (tmp_path / "loop_cmfb_xintb_i.dat").unlink()
+    assert post.main(["loops", "--dir", str(tmp_path)]) != 0
+
+
+# START-UP
+
+def write_startup(path, settle_from, time_constant, target=0.1):
+    time = np.linspace(0, 12e-6, 12001)
+    level = np.where(time < settle_from, 0, target * (1 - np.exp(-(time - settle_from) / time_constant)))
+    write_record(path, "time", time, level=level, target=np.full_like(time, target),
+                 **{"from": np.full_like(time, settle_from)})
+
+
+@pytest.mark.parametrize("order", [("fast", "slow"), ("slow", "fast")])
+def test_startup_reports_the_longest_settling(tmp_path, capsys, order):
+    write_startup(tmp_path / "startup_fast.dat", 1e-6, 0.5e-6)
+    write_startup(tmp_path / "startup_slow.dat", 2e-6, 1.2e-6)
+    records = [f"startup_{name}.dat" for name in order]
+    assert post.main(["startup", "--dir", str(tmp_path), "--records", *records]) == 0
+    printed = figures(capsys)
+    assert printed["settle_startup_fast_us"] == pytest.approx(0.5 * math.log(50), abs=0.002)
+    assert printed["settle_startup_slow_us"] == pytest.approx(1.2 * math.log(50), abs=0.002)
+    assert printed["settle_us"] == pytest.approx(1.2 * math.log(50), abs=0.002)
+
+
+def test_startup_of_a_record_that_never_settles(tmp_path, capsys):
+    write_startup(tmp_path / "startup_fast.dat", 1e-6, 0.5e-6)
+    write_startup(tmp_path / "startup_slow.dat", 2e-6, 20e-6)
+    assert post.main(["startup", "--dir", str(tmp_path)]) == 0
+    printed = figures(capsys)
+    assert printed["settle_startup_slow_us"] == pytest.approx(10, abs=0.002)
+    assert printed["settle_us"] == pytest.approx(10, abs=0.002)
+
+
+# RESIDUAL
+
+def canceller(time, residual):
+    x = np.clip((time - START) / 9e-9, 0, None)
+    after = np.clip(time - START - 9e-9, 0, None)
+    return 0.3 + 0.04 * (x ** 4 * np.exp(4 * (1 - x)) + residual / 100 * after / 100e-9)
+
+
+@pytest.mark.parametrize("r2, r60, spread", [(-0.3, 0.4, 0.7), (0.4, -0.3, 0.7), (0.3, 0.9, 0.6), (0.9, 0.3, 0.6),
+                                             (-0.9, -0.3, 0.6)])
+def test_residual_spread(tmp_path, capsys, r2, r60, spread):
+    time = np.arange(0, 400e-9, 50e-12)
+    write_record(tmp_path / "residual_2.dat", "time", time, vcanc=canceller(time, r2))
+    write_record(tmp_path / "residual_60.dat", "time", time, vcanc=canceller(time, r60))
+    assert post.main(["residual", "--dir", str(tmp_path), "--start", "20n"]) == 0
+    printed = figures(capsys)
+    assert printed["r2_pct"] == pytest.approx(r2, abs=0.005)
+    assert printed["r60_pct"] == pytest.approx(r60, abs=0.005)
+    assert printed["spread_pct"] == pytest.approx(spread, abs=0.01)
+
+
+def test_residual_fails_on_a_missing_record(tmp_path):
+    time = np.arange(0, 400e-9, 50e-12)
+    write_record(tmp_path / "residual_2.dat", "time", time, vcanc=canceller(time, 0.1))
+    assert post.main(["residual", "--dir", str(tmp_path)]) != 0
+
+
+# INPUT IMPEDANCE
+
+ZIN_FREQUENCY = np.array([1.0e6, 1.99e6, 2.0e6, *np.geomspace(2.2e6, 90e6, 12), 100e6, 100.5e6, 200e6])
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_zin_band_and_extremes(tmp_path, capsys, rising):
+    # Each extreme of the band sits on its edge, with more extreme points just outside.
+    slope = 40 if rising else -40
+    magnitude = 300 + slope * np.log10(ZIN_FREQUENCY / 14.14e6)
+    write_record(tmp_path / "zin.dat", "frequency", ZIN_FREQUENCY, zmag=magnitude)
+    assert post.main(["zin", "--dir", str(tmp_path)]) == 0
+    printed = figures(capsys)
+    at_2, at_100 = 300 + slope * np.log10(2e6 / 14.14e6), 300 + slope * np.log10(100e6 / 14.14e6)
+    assert printed["min_ohm"] == pytest.approx(min(at_2, at_100), abs=1e-3)
+    assert printed["max_ohm"] == pytest.approx(max(at_2, at_100), abs=1e-3)
+
+
+def test_zin_fails_with_too_few_points_in_band(tmp_path):
+    frequency = np.array([1e6, 3e6, 10e6, 30e6, 200e6])
+    write_record(tmp_path / "zin.dat", "frequency", frequency, zmag=np.full(5, 300.0))
+    assert post.main(["zin", "--dir", str(tmp_path)]) != 0
