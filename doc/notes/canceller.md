@@ -64,6 +64,34 @@ CMFB loop, from the channel's loops bench (Tian's method) with the 3.75 pF pole 
 
 The two decks differ at slow and fast because the channel feeds the block 7.2 and 14.1 uA there.
 
+## Trim search
+
+The channel's trim bench (`signoff sim signoff/weytail.toml trim --corner CORNER`, which runs `python3 -m weytail.trim`) simulates the channel at 25 fC for each code and keeps the code with the least rms of the canceller output from 150 to 300 ns after its peak, in % of the peak, once a constant is taken out. A tie goes to the code nearer 4. The residual and peaking time of the channel output are then read at that code.
+
+The window starts late because the pulse's shoulder 20 to 50 ns after the peak shrinks as R·C is cut. With the window from 20 ns the shoulder held 88 to 94% of the window's mean square at typ (71 to 81% at slow), and the search picked code 0 at typ and slow and code 2 at fast. The constant is the share of the slow high-passes (mainly the 20 us input coupling of integrator_a). It is the same at every code, and an rms that keeps it is least at a mistrimmed code whose tail offsets it.
+
+The constant is fitted to all codes together. Each window is taken as A·exp(-t/τ) + B·exp(-t/T) + C, where τ is the network pole at code 4 scaled by (0.8 + 0.0571k)/1.0284, T is the integrators' tail that the zero cancels, and τ, T and C are shared while A and B belong to each code. The two time constants are searched on a grid (τ from 0.5 to 2 times 58.82 ns, T from 60 ns to 1 us and at least 1.25 times the slowest pole) with a linear least-squares fit at each point, then refined. A fit that ends on a bound is refused, because its constant is then set by the bound. We did not fit each code on its own as A·exp(-t/τ) + C. Over 150 ns a single record cannot tell the slow uncancelled tail from a constant, and at typ the constant so found moved from +0.18% at code 0 to -0.35% at code 7 with τ bounded to the network's range, and diverged at codes 0 to 2 with τ free. Refitting the records of the runs below gave τ = 56.6, 79.9 and 41.1 ns and T = 170, 208 and 164 ns at typ, slow and fast, with a fit residual under 0.5% of the tail.
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| rms, code 0 | 0.319 % | 0.420 % | 0.922 % |
+| rms, code 1 | 0.227 % | 0.504 % | 0.869 % |
+| rms, code 2 | 0.127 % | 0.586 % | 0.804 % |
+| rms, code 3 | 0.043 % | 0.647 % | 0.747 % |
+| rms, code 4 | 0.057 % | 0.716 % | 0.672 % |
+| rms, code 5 | 0.131 % | 0.758 % | 0.616 % |
+| rms, code 6 | 0.209 % | 0.800 % | 0.550 % |
+| rms, code 7 | 0.274 % | 0.827 % | 0.493 % |
+| Code | 3 | 0 | 7 |
+| Tail at that code (`tail_pct`) | 0.043 % | 0.420 % | 0.493 % |
+| Constant at that code (`constant_pct`) | -0.055 % | -0.008 % | -0.121 % |
+| Channel residual (`residual_pct`) | 0.361 % | 0.921 % | 0.067 % |
+| Peaking time (`peak_ns`) | 9.72 ns | 11.62 ns | 7.91 ns |
+
+At slow and fast the search ends at the end of the range (code 0 and code 7). The kit's rhigh moves by -34% to +45% over the corners while the trim covers ±20%, so the zero cannot reach the integrators' tail there and the rms falls steadily toward the end code.
+
+At typ codes 3 and 4 are close. They swap when the constant passes about -0.06%, and fitting the same typ records over 150 to 250 ns and 150 to 390 ns gave -0.038% and -0.066%, so the typ pick depends on the window's end.
+
 ## DC table
 
 From canceller_dc, code 4, inputs at 0.8 V through 2 kohm, restorer as load. The trim switches and inverters run in triode by design and are left out of the margin.
