@@ -200,7 +200,7 @@ def tail_constant(windows):
     if best is None:
         raise MeasurementError("no pair of time constants to fit")
 
-    # Refine from the best grid point, staying inside the grid.
+    # Refine inside the grid
     def cost(logs):
         pole, tail = np.exp(logs)
         if tail < TAIL_SEPARATION * pole * slowest:
