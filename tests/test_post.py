@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from weytail import measure, post
+from weytail import baseline, measure, post
 
 START = 20e-9
 
@@ -110,12 +110,37 @@ def canceller(time, residual):
     return 0.3 + 0.04 * (x ** 4 * np.exp(4 * (1 - x)) + residual / 100 * after / 100e-9)
 
 
+def restored(time, vcanc, tau=20e-9, pole=2e-9):
+    """The canceller pulse through a high-pass of tau and a low-pass of pole, as the restorer acts in its zone."""
+    grid = np.arange(0, time[-1], 0.1e-9)
+    shaped = baseline._sections(np.interp(grid, time, vcanc - vcanc[0]), tau, pole, 0.1e-9)
+    return 0.5 + 3 * np.interp(time, grid, shaped)
+
+
+def test_residual_prints_the_restorer_figures(tmp_path, capsys):
+    time = np.arange(0, 400e-9, 50e-12)
+    for name in ("2", "60"):
+        vcanc = canceller(time, 0.2)
+        write_record(tmp_path / f"residual_{name}.dat", "time", time, vcanc=vcanc, vout=restored(time, vcanc))
+    assert post.main(["residual", "--dir", str(tmp_path), "--start", "20n"]) == 0
+    printed = figures(capsys)
+    vout = restored(time, canceller(time, 0.2))
+    depth, fraction = baseline.undershoot(time, vout, START)
+    assert depth < 0
+    assert printed["undershoot_2_pct"] == pytest.approx(-100 * fraction, rel=1e-4)
+    assert printed["undershoot_60_mv"] == pytest.approx(-1e3 * depth, rel=1e-4)
+    assert printed["undershoot_60_fc"] == pytest.approx(-60 * fraction, rel=1e-4)
+    assert printed["restorer_tau_ns"] == pytest.approx(20, rel=0.02)
+    assert printed["restorer_fit_pct"] < 0.2
+
+
 @pytest.mark.parametrize("r2, r60, spread", [(-0.3, 0.4, 0.7), (0.4, -0.3, 0.7), (0.3, 0.9, 0.6), (0.9, 0.3, 0.6),
                                              (-0.9, -0.3, 0.6)])
 def test_residual_spread(tmp_path, capsys, r2, r60, spread):
     time = np.arange(0, 400e-9, 50e-12)
-    write_record(tmp_path / "residual_2.dat", "time", time, vcanc=canceller(time, r2))
-    write_record(tmp_path / "residual_60.dat", "time", time, vcanc=canceller(time, r60))
+    for name, residual in (("2", r2), ("60", r60)):
+        vcanc = canceller(time, residual)
+        write_record(tmp_path / f"residual_{name}.dat", "time", time, vcanc=vcanc, vout=restored(time, vcanc))
     assert post.main(["residual", "--dir", str(tmp_path), "--start", "20n"]) == 0
     printed = figures(capsys)
     assert printed["r2_pct"] == pytest.approx(r2, abs=0.005)
