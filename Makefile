@@ -76,6 +76,8 @@ review:
 	   for corner in typ slow fast; do signoff sim benches/diagnostics.toml integrator_b_ac --corner $$corner; done; \
 	   for corner in typ slow; do signoff sim benches/diagnostics.toml canceller_trim --corner $$corner; done; \
 	   for corner in typ slow fast; do signoff sim benches/diagnostics.toml psrr_blocks --corner $$corner --samples 20; done; \
+	   for corner in typ slow; do signoff sim $(CONFIG) pulse --corner $$corner; \
+	     signoff sim benches/diagnostics.toml pulse_fine --corner $$corner; done; \
 	   for corner in typ fast; do signoff sim benches/diagnostics.toml residual --corner $$corner; \
 	     signoff sim benches/diagnostics.toml residual_fine --corner $$corner; done; } 2>&1 | tee $(RECORDS)/review.txt
 

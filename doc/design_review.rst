@@ -73,7 +73,9 @@ the run's result.
      - Straw ladders without a DC path make the operating point fail and fall back to a pseudo-transient,
        which can hide a dead bias generator.
      - every row
-     - 10 Mohm from each ladder's far end; optran 0 0 0 in every deck.
+     - 10 Mohm from each ladder's far end. Every deck sets ``optran 1 1 1 0 1n 0`` (ngspice 45 refuses
+       the three-argument form), and a scan of every bench log fails an operating point that came from
+       the transient fallback.
      - make logs scans every bench log. Result: no transient operating point and no singular matrix that
        the operating point did not get past. The kit's r3_cmc resistors make some first Newton steps
        singular at their internal nodes; gmin stepping completes those, and the scan counts them.
