@@ -2,7 +2,7 @@
 
 ## Design
 
-Each input drives an NMOS source follower (16/0.3 um, about 240 uA from a 120/1 um sink mirrored from `ib`). The follower output `fp`/`fn` sits at 0.32 V at typ and feeds R1 ∥ C1 in series to the network node `np`/`nn`, with R2 from that node to vss. C1 is a 36.48 um square cmim (2.00 pF at typ). R1 and R2 are rhigh, built as a fixed part of 0.8·R plus binary segments of 1, 2 and 4 units of 0.0571·R, each unit a separate resistor so that every segment follows the corner exactly like the others:
+Each input drives an NMOS source follower (48/0.3 um, about 240 uA from a 120/1 um sink mirrored from `ib`). The follower output `fp`/`fn` sits at about 0.35 V at typ and feeds R1 ∥ C1 in series to the network node `np`/`nn`, with R2 from that node to vss. C1 is a 36.48 um square cmim (2.00 pF at typ). R1 and R2 are rhigh, built as a fixed part of 0.8·R plus binary segments of 1, 2 and 4 units of 0.0571·R, each unit a separate resistor so that every segment follows the corner exactly like the others:
 
 | Part | Unit geometry | Value at typ |
 |---|---|---|
@@ -15,9 +15,9 @@ R2 is drawn 0.886 um wide so that its contact share equals that of R1, which kee
 
 Each segment is bypassed by an NMOS switch (L 0.13 um) whose gate comes from one inverter per trim bit, so a segment is in the path when its bit is 1. The R2 segments sit at the vss end. The R1 segments sit at the follower end, below 0.3 V at slow (`fp` = 0.25 V). We did not put them at the network node as the plan suggests, because the junction and channel capacitance of the closed switches (about 100 fF) would then load the network node and lower the gain above the zero by several percent. The widest switch is outermost in both arrays (R1: 56, 28, 14 um; R2: 40, 20, 10 um).
 
-The network node (0.11 V at typ) drives a PMOS pair (13/0.13 um) with 5.8 kohm rppd loads to vss and 120 uA of tail current from a 120/0.6 um source. The pair's well is tied to vdd through an rhigh of 0.5/50 um (162 kohm at typ) and held to vss by a 36 um square cmim (1.95 pF), so it sits at vdd at DC and stays quiet above about 500 kHz. The pair gain is set to 3.0 rather than 2.5 to make up for the follower gain of 0.83, so the whole block gives 0.90 at DC and 2.41 at 20 MHz. Two cross-coupled 17 fF cmim caps (output to the opposite-phase network node) cancel the pair input capacitance, which would otherwise add to C1 in the pole.
+The network node (about 0.12 V at typ) drives a PMOS pair (20/0.13 um in six fingers, wide for a low V_DSsat) with 5.8 kohm rppd loads to vss and a tail from a 120/0.6 um source. The pair's well is tied to vdd through an rhigh of 0.5/50 um (162 kohm at typ) and held to vss by a 36 um square cmim (1.95 pF), so it sits at vdd at DC and stays quiet above about 500 kHz. The pair gain is set to 3.0 rather than 2.5 to make up for the follower gain of 0.83, so the whole block gives 0.90 at DC and 2.41 at 20 MHz. Two cross-coupled 26 fF cmim caps (output to the opposite-phase network node) cancel the pair input capacitance, which would otherwise add to C1 in the pole.
 
-A 40 um square cmim (2.4 pF) holds `pb` on vdd. The common mode is held by a CMFB that senses the outputs through two 40 kohm rppd resistors, compares the result with `vref` (a mirrored reference current in an rppd, 0.305 V) in a PMOS pair, and sets the whole tail current through an NMOS and a PMOS mirror. The loop probe is `Vprobe_cmfb`/`Iprobe_cmfb` between the sense node and the CMFB input gate.
+A 40 um square cmim (2.4 pF) holds `pb` on vdd. The common mode is held by a CMFB that senses the outputs through two 40 kohm rppd resistors, compares the result with `vref` (a mirrored reference current in 16 kohm of rppd, about 0.19 V) in a PMOS pair, and sets the whole tail current through an NMOS and a PMOS mirror. The product netlist carries no probe. The loops bench puts one between the sense node `cm` and the CMFB input gate in a copy of the netlist.
 
 The block draws 936 uA at typ (canceller_dc, typ).
 
@@ -91,6 +91,23 @@ The constant is fitted to all codes together. Each window is taken as A·exp(-t/
 At slow and fast the search ends at the end of the range (code 0 and code 7). The kit's rhigh moves by -34% to +45% over the corners while the trim covers ±20%, so the zero cannot reach the integrators' tail there and the rms falls steadily toward the end code.
 
 At typ codes 3 and 4 are close. They swap when the constant passes about -0.06%, and fitting the same typ records over 150 to 250 ns and 150 to 390 ns gave -0.038% and -0.066%, so the typ pick depends on the window's end.
+
+## Output common mode against vdd
+
+The CMFB loop gain is only 3 to 3.7 at DC and crosses over near 17 MHz, so from 10 to 30 MHz the loop does not hold the output common mode, and near 22 to 30 MHz it even raises it (|1/(1 + T)| of 1.1 to 1.4 at typ). A higher DC gain cannot help there: with resistive loads it is capped near V_CM/(2nU_T), and a second stage would need a dominant pole far below 22 MHz. We therefore took vdd off what the loop copies. `vref` now has a 5.4 pF cmim to vss (a 1.2 MHz pole, 42 MHz before), and the pole capacitor on `pc` went from a 50 um to a 70 um square, so that the tail gate follows vdd more closely against the tail's gate-drain overlap.
+
+What-if runs on copies of the channel's psrr deck at typ (canceller output CM per volt of vdd, no mismatch):
+
+| Case | 10 MHz | 22 MHz | 30 MHz |
+|---|---|---|---|
+| Before the change | -18.2 dB | -20.7 dB | -19.4 dB |
+| `vref` ideal (diagnostic) | -22.7 dB | -20.3 dB | -18.8 dB |
+| `vref` and `pc` ideal (diagnostic, loop open at AC) | -27.1 dB | -26.5 dB | -26.2 dB |
+| Every PMOS reference and the tail on an ideal rail (diagnostic) | -44.9 dB | -47.6 dB | -48.0 dB |
+| Tail at 60/0.3, 80/0.4 or 240/1.2 um (not kept) | -21.0 dB worst | | |
+| `vref` filtered, 100 um square on `pc` (not kept, 15 pF) | -25.8 dB | -24.5 dB | -24.3 dB |
+
+With the filtered `vref` and the 70 um square, `psrr.canceller_cm_db` (the largest value from 10 to 30 MHz) reads -23.9 dB at typ, -23.8 dB at slow and -23.5 dB at fast (`signoff sim signoff/weytail.toml psrr --corner CORNER --samples 0`), and the CMFB phase margin rises to 85 to 95 deg (loops). The rest comes from the tail's own drain and overlap capacitance, which any PMOS source from vdd has. The project's row canceller_cm holds the figure at -21 dB.
 
 ## DC table
 
