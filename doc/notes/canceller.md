@@ -104,7 +104,7 @@ What-if runs on copies of the channel's psrr deck at typ (canceller output CM pe
 | `vref` ideal (diagnostic) | -22.7 dB | -20.3 dB | -18.8 dB |
 | `vref` and `pc` ideal (diagnostic, loop open at AC) | -27.1 dB | -26.5 dB | -26.2 dB |
 | Every PMOS reference and the tail on an ideal rail (diagnostic) | -44.9 dB | -47.6 dB | -48.0 dB |
-| Tail at 60/0.3, 80/0.4 or 240/1.2 um (not kept) | -21.0 dB worst | | |
+| Tail at 60/0.3, 80/0.4 and 240/1.2 um with the filtered `vref` and 70 um `pc` cap (not kept) | -21.0, -21.6 and -19.7 dB, worst of the band | | |
 | `vref` filtered, 100 um square on `pc` (not kept, 15 pF) | -25.8 dB | -24.5 dB | -24.3 dB |
 
 With the filtered `vref` and the 70 um square, `psrr.canceller_cm_db` (the largest value from 10 to 30 MHz) reads -23.9 dB at typ, -23.8 dB at slow and -23.5 dB at fast (`signoff sim signoff/weytail.toml psrr --corner CORNER --samples 0`), and the CMFB phase margin rises to 85 to 95 deg (loops). The rest comes from the tail's own drain and overlap capacitance, which any PMOS source from vdd has. The project's row canceller_cm holds the figure at -21 dB.
