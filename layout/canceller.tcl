@@ -1,4 +1,3 @@
-# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/canceller.tcl
 set folder build/layout
 file mkdir $folder
 drc off
@@ -114,14 +113,17 @@ proc rend {name end level} {
     sq via2 $x $level
     return $level
 }
-proc short {name} {
+# A dummy is shorted on Metal2 and tied to a vss rail, since a floating one leaves ngspice a singular node.
+proc dummy {name end rail} {
     lassign $::res($name) x y w l
     vwire $x [expr {$y - $l / 2.0 - 0.24}] [expr {$y + $l / 2.0 + 0.24}] 0.3 metal2
+    set pad [expr {$y + ($end eq "top" ? 1 : -1) * ($l / 2.0 + 0.24)}]
+    sq via2 $x $pad 0.3 0.3
+    drop $x $pad $rail
 }
 
-# Capacitors: nx by ny units with their plates joined by the generator. Both plates are taken out on one side
-# (-1 left, +1 right). The top plate goes up to TopMetal1 and down through TopVia1 to a Metal5 island.
-# Returns the Metal4 landings of the top and bottom plates.
+# Capacitors are nx by ny equal units. Both plates are taken out on one side (-1 left, +1 right), the top
+# plate on TopMetal1 and down through TopVia1 to a Metal5 island; tabs returns the two Metal4 landings.
 proc cap {name x y w nx ny} {
     device $name cap_cmim $x $y w $w l $w nx $nx ny $ny
     set hx [expr {($nx * ($w + 1.8) - 0.6) / 2.0}]
@@ -215,7 +217,7 @@ foreach {name in out} {XMFP inpA fpA XMFN innA fnA} {
     drop [gatex $name 1] $gy [set $in]
 }
 
-hwire $vssA $vssX 51.0
+hwire $vssA $vssX 77.0
 hwire $ibA 5.31 37.31
 hwire $pbA $pbX 8.31
 hwire $inpA 55.66 57.0
@@ -236,17 +238,17 @@ pin vss metal3 30.0 $vssA
 # unit k+1 on alternate ends, p on the inner level and n on the outer one. Node names are R1's; R2
 # is drawn the same way from its vss end (fp is vss, r1pa is r2pc, r1pb is r2pb, r1pc is r2pa).
 set levelP 1.025; set levelN 1.825
-proc array {prefix type x0 pitch y w l names} {
+proc array {prefix type x0 pitch y w l names ends} {
     set units {}
     res ${prefix}D0 $type $x0 $y $w $l
-    short ${prefix}D0
+    dummy ${prefix}D0 {*}[lindex $ends 0]
     for {set i 1} {$i <= 14} {incr i} {
         set name [lindex $names [expr {$i - 1}]]
         res $name $type [expr {$x0 + $i * $pitch}] $y $w $l
         lappend units $name
     }
     res ${prefix}D15 $type [expr {$x0 + 15 * $pitch}] $y $w $l
-    short ${prefix}D15
+    dummy ${prefix}D15 {*}[lindex $ends 1]
     foreach side {0 1} level [list $::levelP $::levelN] {
         set chain {}
         for {set k 0} {$k < 7} {incr k} { lappend chain [lindex $units [expr {2 * $k + $side}]] }
@@ -261,8 +263,11 @@ proc array {prefix type x0 pitch y w l names} {
     }
 }
 set r1y 33.0
-array XR1D rhigh 5.0 1.6 $r1y 0.5 1.34 {XR1P1 XR1N1 XR1P2A XR1N2A XR1P2B XR1N2B XR1P4A XR1N4A XR1P4B XR1N4B XR1P4C XR1N4C XR1P4D XR1N4D}
-array XR2D rhigh 47.0 2.0 $r1y 0.89 1.45 {XR2P1 XR2N1 XR2P2B XR2N2B XR2P2A XR2N2A XR2P4D XR2N4D XR2P4C XR2N4C XR2P4B XR2N4B XR2P4A XR2N4A}
+set rail3 61.7
+array XR1D rhigh 5.0 1.6 $r1y 0.5 1.34 {XR1P1 XR1N1 XR1P2A XR1N2A XR1P2B XR1N2B XR1P4A XR1N4A XR1P4B XR1N4B XR1P4C XR1N4C XR1P4D XR1N4D} \
+    [list [list top $rail3] [list top $rail3]]
+array XR2D rhigh 47.0 2.0 $r1y 0.89 1.45 {XR2P1 XR2N1 XR2P2B XR2N2B XR2P2A XR2N2A XR2P4D XR2N4D XR2P4C XR2N4C XR2P4B XR2N4B XR2P4A XR2N4A} \
+    [list [list bottom $vssA] [list bottom $vssA]]
 set r1pTop [expr {$r1y + 0.67 + $levelP}]; set r1nTop [expr {$r1y + 0.67 + $levelN}]
 set r1pBot [expr {$r1y - 0.67 - $levelP}]; set r1nBot [expr {$r1y - 0.67 - $levelN}]
 set r2pTop [expr {$r1y + 0.725 + $levelP}]; set r2nTop [expr {$r1y + 0.725 + $levelN}]
@@ -273,8 +278,8 @@ set fixedBottom 28.5
 foreach {name x w l} {XRFD0 33 0.5 20.04 XR1PF 35 0.5 20.04 XR1NF 37 0.5 20.04 XR2PF 39 0.89 21.70 XR2NF 41 0.89 21.70 XRFD5 43 0.89 21.70} {
     res $name rhigh $x [expr {$fixedBottom + $l / 2.0}] $w $l
 }
-short XRFD0
-short XRFD5
+dummy XRFD0 bottom $vssA
+dummy XRFD5 bottom $vssA
 set npy [rend XR1PF bottom $levelP]; rend XR2PF bottom $levelP; hwire $npy 35 39
 set nny [rend XR1NF bottom $levelN]; rend XR2NF bottom $levelN; hwire $nny 37 41
 drop 36.0 $npy $npA
@@ -284,7 +289,7 @@ foreach {name track} {XR1PF pcB XR1NF ncB XR2PF paB XR2NF naB} {
 }
 
 # SWITCHES
-set rail3 [tap p 0.6 37.0 61.5]
+tap p 0.6 37.0 61.5
 tap p 47.5 78.0 61.5
 hwire $rail3 $vssX 78.0 0.4
 foreach {name x w nf} {XS1P1 6.5 6.22 9 XS1N1 12.5 6.22 9 XS1P2 17.5 5.6 5 XS1N2 21.0 5.6 5 XS1P4 25.8 7 2 XS1N4 27.4 7 2
@@ -497,7 +502,7 @@ drop 64.9 $railT $ctailD
 # LOADS, SENSE AND FILTER RESISTORS
 set rbottom 118.0
 foreach {name type x w l} {XRLP rppd 85 1 21.9 XRLN rppd 87 1 21.9 XRSP1 rppd 89 1 75 XRSP2 rppd 91 1 75
-                           XRSN1 rppd 93 1 75 XRSN2 rppd 95 1 75 XRRF rppd 97 1 58 XRNW rhigh 99 0.5 50} {
+                           XRSN1 rppd 93 1 75 XRSN2 rppd 95 1 75 XRRF rppd 97 1 62 XRNW rhigh 99 0.5 50} {
     res $name $type $x [expr {$rbottom + $l / 2.0}] $w $l
 }
 foreach {name track} {XRLP outpD XRLN outnD XRSP1 outpD XRSP2 cmD XRSN1 outnD XRSN2 cmD XRRF vrefD XRNW nwD} {

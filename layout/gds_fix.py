@@ -1,6 +1,3 @@
-"""Adds to Magic's GDS the layers that its resistors lack: EXTBlock (111/0) on every rppd and rhigh, and
-nSD (7/0) on every rhigh, each the shape of the resistor's pSD. The rhigh bodies are listed by the layout
-script, one 'x y' centre a line, because Magic draws both kinds from the same layers."""
 import sys
 
 import klayout.db as db
@@ -13,6 +10,7 @@ def main(gds, centres, fixed):
     layout.read(gds)
     top = layout.top_cell()
     layout.flatten(top.cell_index(), -1, True)
+    # Magic draws rppd and rhigh from the same layers, so the layout script lists the rhigh centres.
     unit = layout.dbu
     points = [db.Point(round(float(x) / unit), round(float(y) / unit))
               for x, y in (line.split() for line in open(centres) if line.strip())]
@@ -27,6 +25,7 @@ def main(gds, centres, fixed):
             high.insert(polygon)
     if high.count() != len(points):
         sys.exit(f"{gds}: {high.count()} rhigh shapes found for {len(points)} listed")
+    # EXTBlock on every poly resistor and nSD on every rhigh, each the shape of its pSD
     top.shapes(layout.layer(*EXTBLOCK)).insert(heads)
     top.shapes(layout.layer(*NSD)).insert(high)
     layout.write(fixed)

@@ -27,7 +27,7 @@ Three lanes on the left edge carry vss, vdd and pb between the bands, and four a
 
 ## Matching
 
-- R1 and R2 are each drawn as one row of 16 units: a dummy, then the 14 units of the two sides alternating (p, n, p, ...) in chain order, then a dummy. Both ends of each dummy are joined on Metal2, so LVS drops it. The four fixed parts sit side by side between their own two dummies.
+- R1 and R2 are each drawn as one row of 16 units: a dummy, then the 14 units of the two sides alternating (p, n, p, ...) in chain order, then a dummy. Both ends of each dummy are joined on Metal2 and tied to vss, so LVS drops it. The four fixed parts sit side by side between their own two dummies.
 - Unit k of a side joins unit k+1 on alternate ends, so every tap node of a segment lies on a jumper at the top of the array and runs straight up to its switch. The R1 chain starts at the follower output (`fp`, `fn`) and the R2 chain at vss, so the switched segments are at the low-voltage ends, as in the schematic.
 - C1 of each side is four 18.24 um squares in two rows, p n n p over n p p n. The parallel units merge in LVS to the schematic's 36.48 um square.
 - The pair is split into halves of three fingers, placed XM1 XM2 XM2 XM1 in the nw well. The CMFB input pair is placed XMCC XMCR XMCR XMCC in the ctail well.
@@ -68,6 +68,8 @@ From `make layout`, which runs `signoff run signoff/weytail_canceller.toml --onl
 
 `signoff run signoff/weytail_canceller.toml --only faults` catches the layout fault tests/faults/r2_bit2_bypass_on_bit1_segment.patch in LVS. In that patch the bit 2 bypass of R2 (p side) is strapped to the r2pc track, so it bridges the bit 1 segment.
 
+`signoff run signoff/weytail_canceller.toml --only spec` simulates the residual bench with this extracted canceller in the schematic channel. It reads 0.0019 to 0.022% (at most 1%, worst at slow). The row itself stays failed, because the other blocks have no layout yet.
+
 The area is set by the capacitor field, which holds about 14,600 um² of MIM and is not packed yet.
 
 ## Design failures
@@ -76,6 +78,7 @@ The area is set by the capacitor field, which holds about 14,600 um² of MIM and
 - LVS refused every poly resistor. Cause: Magic writes rppd and rhigh without EXTBlock and rhigh without nSD. Fix: layout/gds_fix.py adds both. Magic draws the two kinds from the same layers, so the script lists the rhigh centres for it.
 - Four capacitor arrays had a second, unconnected plate pair. Cause: the generator joins the units of a column only. Fix: the script bridges the columns on Metal5 and TopMetal1.
 - DRC found 85 Metal2 spacing errors (M2.b). Cause: the generator's gate Via1 and Metal2 sit 0.15 um from the drain and source strips. Fix: the gates are drawn without the generator's Via1, and a Metal1 riser carries each gate to a Via1 and Via2 stack 0.4 um higher.
+- The residual bench on the extracted canceller stopped with a singular matrix at a dummy's node. Cause: the dummies were shorted but left floating, so that node had no DC path. Fix: each dummy is tied to a vss rail.
 - DRC found Metal2 and Metal3 areas under 0.144 um² (M2.d, M3.d) at one-finger gates and via landings. Fix: larger pads.
 - DRC found Metal5 and TopMetal1 spacing errors (M5.b, TM1.b) between XCNP and the tab of XCNN. Fix: XCNN moved 6 um to the right.
 - DRC found a Via2 spacing error (V2.b) between a well tie and an inverter source. Fix: the tie's via is placed at the end of the well.
