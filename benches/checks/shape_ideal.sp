@@ -34,14 +34,14 @@ Rpole b out 1k
 Cpole out 0 1.15p
 .ends ideal_integrator_b
 
-.subckt ideal_canceller inp inn out
+.subckt ideal_canceller inp inn out zero=163 pole=58.82 pair=2.15
 Egain a 0 inp inn 0.832
-Rzero a z 163k
+Rzero a z {zero*1k}
 Czero a z 1p
-Rdivide z 0 {1/(1/58.82k - 1/163k)}
+Rdivide z 0 {1/(1/(pole*1k) - 1/(zero*1k))}
 Ebuffer b 0 z 0 3
 Rpole b out 1k
-Cpole out 0 2.15p
+Cpole out 0 {pair*1p}
 .ends ideal_canceller
 
 .subckt ideal_restorer inp inn out
@@ -79,6 +79,8 @@ Xout_bare canc_bare 0 out_bare ideal_restorer
 Xinta_step xbed.xchan.sig xbed.xchan.dum inta_step ideal_integrator_a
 Xintb_step xbed.xchan.inta_p xbed.xchan.inta_n intb_step ideal_integrator_b
 Xcanc_step xbed.xchan.intb_p xbed.xchan.intb_n canc_step ideal_canceller
+* The canceller's own code-4 zero and pole and its pair pole at typ (canceller_trim, canceller_ac).
+Xcanc_typ_step xbed.xchan.intb_p xbed.xchan.intb_n canc_typ_step ideal_canceller zero=167.9 pole=60.65 pair=2.28
 
 * IDEAL REST OF THE CHAIN ON THE TRANSISTOR NODES
 * The canceller output with the transistor chain up to one node and ideal blocks after it.
@@ -111,13 +113,14 @@ let out_bare = v(out_bare)
 let inta_step = v(inta_step)
 let intb_step = v(intb_step)
 let canc_step = v(canc_step)
+let canc_typ_step = v(canc_typ_step)
 let canc_from_pre = v(canc_from_pre)
 let canc_from_inta = v(canc_from_inta)
 
 * SHOULDER AND PEAKING TIME
 * Every trace is taken above its level just before the hit and turned positive, then read at its
 * peak and 20 and 50 ns later, in % of the peak. Times are from the hit.
-foreach trace pre inta intb canc out pre_ideal inta_ideal intb_ideal canc_ideal out_ideal pre_bare inta_bare intb_bare canc_bare out_bare inta_step intb_step canc_step canc_from_pre canc_from_inta
+foreach trace pre inta intb canc out pre_ideal inta_ideal intb_ideal canc_ideal out_ideal pre_bare inta_bare intb_bare canc_bare out_bare inta_step intb_step canc_step canc_typ_step canc_from_pre canc_from_inta
   meas tran level_before find $trace at=19.9n
   let shifted = $trace - level_before
   meas tran top max shifted from=20n to=250n
