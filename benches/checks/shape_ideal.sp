@@ -9,8 +9,8 @@ Xhit near 0 straw_hit q=25f t0=20n
 Xbed near pad supply outp outn 0 testbed
 
 * IDEAL SECTIONS
-* Each section is an RC behind an ideal buffer, so it sees no load, and takes a differential input.
-* The preamp is a 300 ohm input whose current is multiplied by 10 kohm.
+* Each section is an RC behind an ideal buffer, so it sees no load. The preamp is a 300 ohm input
+* whose current is multiplied by 10 kohm, and every later section takes a differential input.
 .subckt ideal_preamp in out
 Rin in 0 300
 Egain a 0 in 0 {-10k/300}
@@ -119,7 +119,7 @@ let canc_from_inta = v(canc_from_inta)
 
 * SHOULDER AND PEAKING TIME
 * Every trace is taken above its level just before the hit and turned positive, then read at its
-* peak and 20 and 50 ns later, in % of the peak. Times are from the hit.
+* peak and 20 and 50 ns later, in % of the peak. Times are from the hit, on the 20 ps time step.
 foreach trace pre inta intb canc out pre_ideal inta_ideal intb_ideal canc_ideal out_ideal pre_bare inta_bare intb_bare canc_bare out_bare inta_step intb_step canc_step canc_typ_step canc_from_pre canc_from_inta
   meas tran level_before find $trace at=19.9n
   let shifted = $trace - level_before

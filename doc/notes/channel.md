@@ -5,6 +5,24 @@ for its pad and route, 20 fF on each signal net and 10 fF on each bias line, all
 bench drives it through benches/lib/fixtures.spice: both straw ladders with their 4.7 nF couplings, the
 pin-current sense, 1 ohm of supply source resistance, the trim pins through 1 kohm, and the output load.
 
+## Pulse shape against an ideal chain
+
+benches/checks/shape_ideal.sp runs the channel at code 4 beside ideal chains made of RC sections behind
+ideal buffers: the preamp as a 300 ohm input with 10 kohm of transimpedance and a 2.15 ns pole, integrator_a
+with a 2.15 ns pole, integrator_b with the 13.2 ns zero and 2.15 and 1.15 ns poles, the canceller with the
+163 ns zero, the 58.82 ns pole and a 2.15 ns pair pole, and a last 2.15 ns pole for the restorer without its
+baseline loop. One ideal chain sits on its own straw ladder, 4.7 nF coupling and hit from the fixtures, and
+one takes the hit straight into the 300 ohm. Further ideal sections take the transistor nodes (sig - dum,
+the integrator outputs), so each block's share can be read at the canceller output. The bench is outside CI
+and runs with `signoff sim benches/diagnostics.toml shape_ideal --corner typ`. It prints the peaking time
+from the hit and the level 20 and 50 ns after the peak, in % of the peak, for every trace.
+
+At typ the canceller output's shoulder 20 ns after the peak is 0.58% without the ladder, 6.50% with it and
+6.83% in the transistor channel (7.31% with the former integrator_b). The ladder therefore gives most of the
+shoulder, and the circuit's share is 0.33 points and 0.74 ns of peaking time. The split by block is in the
+integrator note. At slow and fast the ideal chains keep their typ values, because they do not follow the
+corner, so the comparison is read at typ.
+
 ## Design failures
 
 - The first channel cut gave 1.62 mV/fC at typ (pulse bench in plain ngspice), below the 2 mV/fC floor.
@@ -20,11 +38,18 @@ pin-current sense, 1 ohm of supply source resistance, the trim pins through 1 ko
   step of some operating points singular at their internal nodes; ngspice then completes the solution by
   gmin stepping. Fix: the log scan passes a warning that the stepping resolves and fails one that it does
   not, and ngspice runs under stdbuf so that its notes stay in order with the printed lines.
+- The no-ladder chain of shape_ideal first had no DC path behind its coupling capacitor, and the operating
+  point failed. Fix: 10 Mohm from the hit node to ground, as the ladder's high-voltage feed gives.
+- The first shape_ideal deck took each trace's polarity with sgn(), which this ngspice's nutmeg does not
+  have, and the run failed. Fix: the sum of the two extremes divided by its magnitude.
 - Supply rejection with mismatch was 16 dB at first against 35 dB. Four attempts (recorded in
   signoff/pending and in the block notes) brought it to 23.2 dB. Not fixed.
 
 ## Open
 
+- The canceller adds 1.36 points of the shoulder and 0.40 ns of peaking time at its output (shape_ideal,
+  typ), of which 0.38 points and 0.10 ns follow from its code-4 zero, pole and pair pole. The rest is in the
+  transistor canceller and is not changed yet.
 - At ss, -40 C, 1.08 V with best-case passives the trim search's operating point does not converge at
   code 6, with dynamic and true gmin stepping and source stepping all failing, and also when each code
   starts from the previous code's solution. The cause is not found. The other benches hold at that
