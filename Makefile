@@ -27,7 +27,7 @@ ifeq ($(CORNER),all)
 endif
 
 # TESTS AND SIGN-OFF
-test: pytest signoff logs
+test: pytest layout-gds signoff logs
 
 pytest:
 	$(PYTHON) -m pytest -q tests

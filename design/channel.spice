@@ -15,7 +15,8 @@ Xrest canc_p canc_n outp outn ib_rest vdd vss restorer
 
 * WIRE LOADS
 * Estimates for a compact floorplan: the input nets carry their pad and route, the signal nets
-* about 100 um of paired route each, the bias lines run across the whole channel.
+* about 100 um of paired route each, the bias lines run across the whole channel. The canceller's
+* outputs have none, because its extraction carries their wiring.
 XCw_in in vss cparasitic c=100f
 XCw_ind in_dummy vss cparasitic c=100f
 XCw_sig sig vss cparasitic c=20f
@@ -24,8 +25,6 @@ XCw_ap inta_p vss cparasitic c=20f
 XCw_an inta_n vss cparasitic c=20f
 XCw_bp intb_p vss cparasitic c=20f
 XCw_bn intb_n vss cparasitic c=20f
-XCw_cp canc_p vss cparasitic c=20f
-XCw_cn canc_n vss cparasitic c=20f
 XCw_op outp vss cparasitic c=20f
 XCw_on outn vss cparasitic c=20f
 XCw_b1 ib_sig vss cparasitic c=10f

@@ -266,7 +266,7 @@ set r1y 33.0
 set rail3 61.7
 array XR1D rhigh 5.0 1.6 $r1y 0.5 1.34 {XR1P1 XR1N1 XR1P2A XR1N2A XR1P2B XR1N2B XR1P4A XR1N4A XR1P4B XR1N4B XR1P4C XR1N4C XR1P4D XR1N4D} \
     [list [list top $rail3] [list top $rail3]]
-array XR2D rhigh 47.0 2.0 $r1y 0.89 1.45 {XR2P1 XR2N1 XR2P2B XR2N2B XR2P2A XR2N2A XR2P4D XR2N4D XR2P4C XR2N4C XR2P4B XR2N4B XR2P4A XR2N4A} \
+array XR2D rhigh 47.0 2.0 $r1y 0.89 1.46 {XR2P1 XR2N1 XR2P2B XR2N2B XR2P2A XR2N2A XR2P4D XR2N4D XR2P4C XR2N4C XR2P4B XR2N4B XR2P4A XR2N4A} \
     [list [list bottom $vssA] [list bottom $vssA]]
 set r1pTop [expr {$r1y + 0.67 + $levelP}]; set r1nTop [expr {$r1y + 0.67 + $levelN}]
 set r1pBot [expr {$r1y - 0.67 - $levelP}]; set r1nBot [expr {$r1y - 0.67 - $levelN}]
@@ -275,7 +275,7 @@ set r2pBot [expr {$r1y - 0.725 - $levelP}]; set r2nBot [expr {$r1y - 0.725 - $le
 
 # Fixed parts: dummy, R1P, R1N, R2P, R2N, dummy, bottoms level; np and nn join at the bottom
 set fixedBottom 28.5
-foreach {name x w l} {XRFD0 33 0.5 20.04 XR1PF 35 0.5 20.04 XR1NF 37 0.5 20.04 XR2PF 39 0.89 21.70 XR2NF 41 0.89 21.70 XRFD5 43 0.89 21.70} {
+foreach {name x w l} {XRFD0 33 0.5 20.04 XR1PF 35 0.5 20.04 XR1NF 37 0.5 20.04 XR2PF 39 0.89 21.80 XR2NF 41 0.89 21.80 XRFD5 43 0.89 21.80} {
     res $name rhigh $x [expr {$fixedBottom + $l / 2.0}] $w $l
 }
 dummy XRFD0 bottom $vssA
