@@ -64,9 +64,9 @@ crossings:
 
 dc-table:
 	@mkdir -p $(RECORDS)
-	@for corner in typ slow; do signoff sim $(CONFIG) dc --corner $$corner || exit 1; \
+	@for corner in typ slow; do signoff sim $(CONFIG) dc --corner $$corner --schematic || exit 1; \
 	  cp build/signoff/weytail.sim.dc/spec/dc/$$corner/dc_table.csv $(RECORDS)/dc_$$corner.csv; done
-	@signoff sim benches/crossings.toml dc --corner ffhot_low
+	@signoff sim benches/crossings.toml dc --corner ffhot_low --schematic
 	@cp build/signoff/crossings.sim.dc/spec/dc/ffhot_low/dc_table.csv $(RECORDS)/dc_ffhot_low.csv
 	$(PYTHON) -m weytail.dcreport $(RECORDS)/dc_typ.csv $(RECORDS)/dc_slow.csv $(RECORDS)/dc_ffhot_low.csv > doc/dc_table.md
 
