@@ -19,7 +19,7 @@ sim:
 	  signoff sim $(CONFIG) pulse --corner $$corner || exit 1; \
 	  mkdir -p build/plots; \
 	  $(PYTHON) -m weytail.plots build/plots/pulse_$$corner.png $$corner=$(SIM)/$$corner/pulse.dat \
-	    --title "25 fC at $$corner, code 4 (schematic)" || exit 1; \
+	    --title "25 fC at $$corner, code 4 (canceller extracted)" || exit 1; \
 	  echo "plot: build/plots/pulse_$$corner.png"; \
 	done
 ifeq ($(CORNER),all)
@@ -49,7 +49,7 @@ plots:
 	  mkdir -p build/plots/$$corner; cp $(SIM)/$$corner/pulse.dat build/plots/$$corner/; done
 	$(PYTHON) -m weytail.plots doc/plots/pulse_corners.png typ=build/plots/typ/pulse.dat \
 	  slow=build/plots/slow/pulse.dat fast=build/plots/fast/pulse.dat \
-	  --title "25 fC hit, code 4, schematic (make plots)"
+	  --title "25 fC hit, code 4, canceller extracted (make plots)"
 
 # OUTSIDE CI
 # Each target keeps what signoff printed under build/records/, failures too.
