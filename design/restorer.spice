@@ -13,9 +13,10 @@ XMP1 pl pl vdd vdd sg13_lv_pmos w=16u l=1u ng=2         ; pl diode, L 1 um like 
 XCPL pl vdd cap_cmim w=30u l=30u                        ; 1.35 pF, holds pl on vdd
 
 * MAIN PAIR
-* The pair sits in its own well. This lowers the tail by about 45 mV, which XMT needs at ffhot_low,
-* where the canceller output sits at 0.41 V. XMT is long and narrow to keep its gds, its drain
-* junction and its share of the pb error small.
+* The pair's well sits on a filtered vdd, so the body effect lifts the tail by about 45 mV for the
+* pair's margin at ffhot_low, where the canceller output sits at 0.32 V, and supply ripple stays off
+* the mismatched bulks. XMT is long and narrow to keep its gds, its drain junction and its share of
+* the pb error small.
 XMT tail pb vdd vdd sg13_lv_pmos w=204u l=1u ng=17      ; ratio 17 to XMP0, W for ffhot_low margin
 XM1 outn inp tail nw sg13_lv_pmos w=80u l=0.2u ng=8     ; gain 2.92 with 2.0 kohm loads
 XM2 outp inn tail nw sg13_lv_pmos w=80u l=0.2u ng=8     ; matches XM1

@@ -30,22 +30,33 @@ figures and the design failures behind them.
   leaves too little for two devices at 1.08 V. Their outputs sit at 0.65 to 0.75 V, not 0.8 V (doc/dc_table.md).
   Their centre taps return to vss through cap_cmim, so the output common mode does not follow vdd above the
   CMFB bandwidth.
-- integrator_b's poles come out at 2.75 and 1.02 ns at typ instead of 2.15 and 1.15 ns (integrator_b_ac,
-  make review): the pair's and the tails' output conductance couple the source node to the output.
+- integrator_b's poles come out at 2.48 and 0.84 ns at typ instead of 2.15 and 1.15 ns (integrator_b_ac,
+  make review). The pair's output conductance couples the source node to the output and keeps the pole
+  ratio above about 2.6, so the passives hold the plan's pole sum of 3.3 ns on that limit, with the zero at
+  13.4 ns (doc/notes/integrators.md, Pulse shape).
 - In the canceller the switched R1 segments sit at the follower end of R1 (0.25 V at slow), not at the
   network node, because closed switches at the network node add about 100 fF there and bend the response
   above the zero. The R2 segments sit at the vss end. The pair's gain is 3 to make up for the followers'
   0.83.
-- The canceller's CMFB has a 3.75 pF dominant pole on its mirror node.
+- The canceller's CMFB has a 7.4 pF dominant pole on its mirror node, and its reference `vref` a 5.4 pF
+  filter, so that from 10 to 30 MHz, where the loop no longer acts, the output common mode is held by
+  references that follow vdd closely (doc/notes/canceller.md, Output common mode against vdd).
+- The canceller's output common mode sits at 0.19 to 0.32 V over slow, typ and ff at 85 C and 1.08 V, lower
+  than the first cut's 0.24 to 0.41 V, so that its pair keeps 100 mV at ff, 85 C, 1.08 V. The restorer's
+  pair moved its well from its tail to a filtered vdd to keep its own 100 mV at the lower input level.
 - The restorer has gain 3, not 2, to make up for the preamp follower. Its baseline loop has a time
   constant of about 24 ns at typ (20 to 32 ns over the corners), not 5.8 ns, which lowers the ENC and
   keeps its other poles far above the crossover. A sense stage of gain about 12 ahead of the saturating
   transconductor sets the narrow zone (design review case S2).
 - The channel output's common mode is 0.48 to 0.52 V over typ, slow and ff at 85 C and 1.08 V, not 0.6 V,
   set by the restorer's PMOS pair (doc/dc_table.md).
-- The canceller's and the restorer's PMOS pairs sit in their own wells. The canceller's well returns to vdd
-  through 162 kohm of rhigh (typ) with a capacitor, so that supply ripple does not reach the mismatched pair
-  through the body effect; the well carries no signal current.
+- The canceller's and the restorer's PMOS pairs sit in their own wells, which return to vdd through rhigh
+  (162 and 325 kohm at typ) with a capacitor, so that supply ripple does not reach the mismatched pairs
+  through the body effect; the wells carry no signal current.
+- The product netlists carry no probe sources, because LVS refuses ideal elements. The loops bench inserts
+  its probes into a copy of the netlist that signoff simulates (weytail/probes.py).
+- The canceller is drawn and extracted (doc/notes/layout.md). Its outputs lose their estimated wire loads
+  in the channel, and every row of the models configuration simulates its extraction.
 
 ## Bias
 

@@ -2,7 +2,7 @@
 
 ## Design
 
-The input pair is PMOS (80/0.2 um each, about 100 uA each) because the canceller output sits low, at 0.24 V (slow) to 0.46 V (fast) in the channel. The pair sits in its own well with the bulk on the tail. The tail source XMT is 204/1 um in 17 fingers, mirrored from a 12/1 um diode on `pb`, and a 60 um square cmim (5.4 pF) holds `pb` on vdd. `pl` has a 30 um square (1.35 pF). Drains are `outn` (gate `inp`) and `outp` (gate `inn`), so the block is non-inverting. Each drain has a 2.0 kohm rppd load to `vx`, an NMOS diode (32/0.5 um), so the output CM is one NMOS V_GS plus the load drop. A 17 um square cmim on each output sets the 2.15 ns pole together with roughly 0.6 pF of device capacitance, the output_load fixture and 20 fF of wire.
+The input pair is PMOS (80/0.2 um each, about 100 uA each) because the canceller output sits low, at 0.19 V (slow) to 0.32 V (ffhot_low) in the channel. The pair sits in its own well, which returns to vdd through 0.3 Mohm of rhigh with a 2.4 pF cmim to vss (a corner near 0.2 MHz). The body effect then lifts the tail, which the pair's margin needs at the lower input level, while supply ripple above the corner stays off the mismatched bulks. The tail source XMT is 204/1 um in 17 fingers, mirrored from a 12/1 um diode on `pb`, and a 60 um square cmim (5.4 pF) holds `pb` on vdd. `pl` has a 30 um square (1.35 pF). Drains are `outn` (gate `inp`) and `outp` (gate `inn`), so the block is non-inverting. Each drain has a 2.0 kohm rppd load to `vx`, an NMOS diode (32/0.5 um), so the output CM is one NMOS V_GS plus the load drop. A 17 um square cmim on each output sets the 2.15 ns pole together with roughly 0.6 pF of device capacitance, the output_load fixture and 20 fF of wire.
 
 Baseline restoration:
 
@@ -169,6 +169,7 @@ A later run with the integrators as they stood in /work/main while this round en
 - With 4/0.5 um copies in the `vr` branch the phase margin at slow fell to 52 deg with -20 mV of input offset. The integrator current flows through the `vr` diode, and with unequal sinks this gives a right-half-plane zero (about 20 MHz by hand). Fix: full-size copies (16/0.5 um, 45 uA each), which lower the `vr` impedance four times (61.7 deg).
 - With an input offset, the tail's gate-drain overlap moved `pb` off vdd by -21 dB near 40 MHz, and the extra tail current reached the outputs differentially (-23 dB). Fix: 5.4 pF of cmim from `pb` to vdd, pair in its own well, XMT at 204/1 um (-39.7 dB in the same circuit).
 - With the pair in its own well, the pair has 0.084 V at slow in restorer_dc at the new input level with 10 uA. Not fixed (see open items).
+- When the canceller's output common mode was lowered by about 100 mV (for its own pair at ffhot_low), the tail fell with it and the pair kept only 32 mV at ffhot_low and 71 mV at slow in the channel (dc bench). Fix: the pair's well on a filtered vdd instead of the tail, which XMT's larger margin at the lower input level now allows (101 mV on the pair and 100 mV on XMTA at ffhot_low, 128 mV on the pair at slow, `signoff sim benches/crossings.toml dc --corner ffhot_low` and `signoff sim signoff/weytail.toml dc --corner slow`).
 
 ## Open items
 
