@@ -123,6 +123,8 @@ From canceller_dc, code 4, inputs at 0.8 V through 2 kohm, restorer as load. The
 
 At ffhot_low the next smallest are the CMFB diode XMDC (0.101 V) and the pair XM1/XM2 (0.104 V). With 7 and 14 uA into `ib` at typ the smallest margins are 0.155 V and 0.093 V, and the output CM moves to 0.264 V and 0.446 V, because `vref` follows the reference current.
 
+In the channel (dc bench, `make dc-table`, doc/dc_table.md) the canceller's smallest margins are now 101 mV on the pair at ffhot_low and 107 mV on the follower sinks at slow, against 8 mV and 41 mV in the first cut. Only the CMFB diode XMDC (74 mV) and the bias diode XMB0 (93 mV) read less at ffhot_low, and for a diode that figure is only the model's V_DSsat against its V_GS. The changes were a lower output common mode (`vref` at 0.19 V instead of 0.305 V, output CM 0.186, 0.270 and 0.319 V at slow, typ and ffhot_low), a pair of 20/0.13 um (13/0.13 um before) for a lower V_DSsat, with its neutralisation caps grown to 26 fF and the load caps trimmed to 16.4 um squares to keep the pair pole, and followers of 48/0.3 um (16/0.3 um before), which lift `fp` and with it the sinks' V_DS. The closed trim switches keep their overdrive, and the restorer's pair keeps its margin through its own well change (doc/notes/restorer.md).
+
 ## Supply rejection with mismatch
 
 The canceller was not changed in round 3. With the supply fed to the canceller alone (psrr_blocks circuit, nominal, slow), its output CM follows vdd at -13.8 dB from 1 to 15 MHz. `vref` follows at -17.3 dB. It is a PMOS on `pb` into 25 kohm of rppd, and `pb` lags vdd by -28 dB because its diode is fed by a 6/1 um NMOS mirror. The CMFB carries that to the output. The 60/0.3 um tail adds its own gds (30 uS).
@@ -188,6 +190,9 @@ canceller_dc, canceller_ac and canceller_trim read the same as before this chang
 - The canceller's own supply entry reached -24 dB with mismatch. Cause: the pair's bulk on vdd (body effect of mismatched devices), then `pb` lagging vdd. Fix: pair well on a filtered vdd and a cap from `pb` to vdd (-34.8 dB worst at slow).
 - With 544 kohm in the well filter, the operating point failed in 1 of 20 mismatch samples in two runs (the restorer's `ci` node stopped converging). Fix: 0.5/50 um of rhigh (162 kohm at typ), with which both samples converge and canc_db is unchanged.
 - canceller_loops used `optran 0 0 0` and a node `cmg` that no longer exists. Fix: `optran 1 1 1 0 1n 0` and `cmx`.
+- The pair had 8 mV of margin at ffhot_low and the follower sinks 41 mV at slow. Doubling the sinks (240/1 um with a 12/1 um diode) lifted the sinks only to 49 mV, because they run near moderate inversion at that V_DS, and it cost the bias diode 30 mV at ffhot_low, so it was dropped. Fix: wider followers that lift `fp`, a wider pair and a lower output common mode (see DC table).
+- The lower output common mode cost the restorer's pair most of its margin (32 mV at ffhot_low). Fix: the restorer pair's well on a filtered vdd, and `vref` set where both pairs keep 100 mV at ffhot_low (16 kohm of rppd, 101 mV on each).
+- The block loop deck canceller_loops was removed with the probe sources. The channel's loops bench gives the CMFB margin.
 
 ## Open items
 
