@@ -24,6 +24,7 @@ proc vwire {x y1 y2 {t 0.3} {layer metal4}} {
     rect $layer [expr {$x - $t/2.0}] [expr {min($y1, $y2) - $t/2.0}] [expr {$x + $t/2.0}] [expr {max($y1, $y2) + $t/2.0}]
 }
 proc drop {x args} {
+    foreach y $args { lappend ::reach($y) $x }
     vwire $x [tcl::mathfunc::min {*}$args] [tcl::mathfunc::max {*}$args]
     foreach y $args {
         sq metal3 $x $y 0.3 0.5
@@ -151,6 +152,7 @@ proc tabs {name side ytop ybottom} {
     return [list [expr {$edge + $side * 4.2}] $ytop [expr {$edge + $side * 1.5}] $ybottom]
 }
 proc landing {x y to} {
+    lappend ::reach($to) $x
     vwire $x $y $to
     sq via3 $x $to
 }
@@ -223,10 +225,6 @@ hwire $pbA $pbX 8.31
 hwire $inpA 55.66 57.0
 hwire $innA 59.66 61.0
 hwire $vddA $vddX 58.64
-hwire $fpA 6.245 80.0
-hwire $fnA 10.205 80.8
-hwire $npA 36.0 81.6
-hwire $nnA 38.0 82.4
 pin ib metal3 30.0 $ibA
 pin inp metal3 57.0 $inpA
 pin inn metal3 61.0 $innA
@@ -396,32 +394,32 @@ hwire $vddC $vddX 46.0
 
 # C1, COMMON CENTROID
 # Row 0 reads p n n p and row 1 n p p n. Row 0 takes its plates out on the left, row 1 on the right,
-# into the channel between the rows.
-set fpM 49.0; set fnM 50.0; set npM 52.5; set nnM 53.5
+# straight onto the fp, fn, np and nn tracks of channel A, which run on between the rows.
+set c1x 97.5; set c1pitch 26.44
+set c1reach {}
 foreach {c row side} {0 0 p 1 0 n 2 0 n 3 0 p 0 1 n 1 1 p 2 1 p 3 1 n} {
-    set x [expr {103.72 + 29.44 * $c}]
+    set x [expr {$c1x + $c1pitch * $c}]
     set name XC1[string toupper $side]$c$row
     if {$row == 0} {
-        set y 37.72
+        set y 11.22
         cap $name $x $y 18.24 1 1
         lassign [tabs $name -1 [expr {$y + 7.72}] [expr {$y + 4.5}]] xt yt xb yb
     } else {
-        set y 65.16
+        set y 37.16
         cap $name $x $y 18.24 1 1
         lassign [tabs $name 1 [expr {$y - 7.72}] [expr {$y - 4.5}]] xt yt xb yb
     }
-    landing $xt $yt [set f${side}M]
-    landing $xb $yb [set n${side}M]
+    landing $xt $yt [set f${side}A]
+    landing $xb $yb [set n${side}A]
+    lappend c1reach $xt $xb
 }
-hwire $fpM 80.0 206.0
-hwire $fnM 80.8 206.0
-hwire $npM 81.6 206.0
-hwire $nnM 82.4 206.0
-drop 80.0 $fpA $fpM
-drop 80.8 $fnA $fnM
-drop 81.6 $npA $npM $npD
-drop 82.4 $nnA $nnM $nnD
-
+set c1end [tcl::mathfunc::max {*}$c1reach]
+hwire $fpA 6.245 $c1end
+hwire $fnA 10.205 $c1end
+hwire $npA 36.0 $c1end
+hwire $nnA 38.0 $c1end
+drop 81.6 $npA $npD
+drop 82.4 $nnA $nnD
 
 # PAIR AND CMFB
 set rail5 [tap p 0.6 14.0 84.5]
@@ -500,9 +498,10 @@ foreach {name x input out} {XMCCA 66.0 cmD dcD XMCRA 68.0 vrefD drD XMCRB 70.0 v
 drop 64.9 $railT $ctailD
 
 # LOADS, SENSE AND FILTER RESISTORS
-set rbottom 118.0
-foreach {name type x w l} {XRLP rppd 85 1 21.9 XRLN rppd 87 1 21.9 XRSP1 rppd 89 1 75 XRSP2 rppd 91 1 75
-                           XRSN1 rppd 93 1 75 XRSN2 rppd 95 1 75 XRRF rppd 97 1 62 XRNW rhigh 99 0.5 50} {
+# The bank stands on channel D at the left of the upper band.
+set rbottom 117.5
+foreach {name type x w l} {XRLP rppd 5 1 21.9 XRLN rppd 7 1 21.9 XRSP1 rppd 9 1 75 XRSP2 rppd 11 1 75
+                           XRSN1 rppd 13 1 75 XRSN2 rppd 15 1 75 XRRF rppd 17 1 62 XRNW rhigh 19 0.5 50} {
     res $name $type $x [expr {$rbottom + $l / 2.0}] $w $l
 }
 foreach {name track} {XRLP outpD XRLN outnD XRSP1 outpD XRSP2 cmD XRSN1 outnD XRSN2 cmD XRRF vrefD XRNW nwD} {
@@ -520,43 +519,45 @@ foreach {name track} {XRLP vssD XRLN vssD XRRF vssD XRNW vddD} {
 }
 
 # CAPACITORS
-# Each takes both plates out on its left, and its Metal4 landings run straight down to channel D.
-foreach {name w n left bottom top bottomplate} {
-    XCPC 35 2 108 118 pcD vddD
-    XCNP 4.15 1 190 118 outpD npD
-    XCNN 4.15 1 206 118 outnD nnD
-    XCRF 30 2 116 196 vrefD vssD
-    XCNW 18 2 186 196 nwD vssD
-    XCPB 20 2 124 264 pbD vddD
-    XCLP 16.4 1 175 264 outpD vssD
-    XCLN 16.4 1 212 264 outnD vssD} {
+# Below channel D the plates come out near the top of a capacitor, above it near the bottom, so every
+# Metal4 landing runs a short way beside its capacitor into the channel. XCNN hangs below XCNP with its
+# plates out on the right, clear of the XCNP landings.
+foreach {name w n left bottom side top bottomplate} {
+    XCNP 4.15 1 88.0 94.15 -1 outpD npD
+    XCNN 4.15 1 88.0 87.15 1 outnD nnD
+    XCPB 20 2 103.5 56.5 -1 pbD vddD
+    XCNW 18 2 152.6 60.5 -1 nwD vssD
+    XCLP 16.4 1 25.0 117.5 -1 outpD vssD
+    XCLN 16.4 1 25.0 137.0 1 outnD vssD
+    XCPC 35 2 52.0 117.5 -1 pcD vddD
+    XCRF 30 2 131.1 117.5 -1 vrefD vssD} {
     set half [expr {($n * ($w + 1.8) - 0.6) / 2.0}]
     cap $name [expr {$left + $half}] [expr {$bottom + $half}] $w $n $n
     if {$w < 10} {
         set yt [expr {$bottom + $half - 1.0}]; set yb [expr {$bottom + $half + 1.5}]
+    } elseif {$bottom < $vssD} {
+        set yt [expr {$bottom + 2 * $half - 2.8}]; set yb [expr {$bottom + 2 * $half - 5.8}]
     } else {
         set yt [expr {$bottom + 2.8}]; set yb [expr {$bottom + 5.8}]
     }
-    lassign [tabs $name -1 $yt $yb] xt yt xb yb
+    lassign [tabs $name $side $yt $yb] xt yt xb yb
     landing $xt $yt [set $top]
     landing $xb $yb [set $bottomplate]
 }
-
-foreach track {pbD pcD tailD ctailD dcD drD vrefD npD nnD outpD outnD cmD nwD vddD vssD} {
-    set xs {}
-    foreach {ends} [dict get {
-        pbD {3.0 119.8} pcD {11.56 103.8} tailD {33.12 59.265} ctailD {24.12 64.9} dcD {5.56 71.56} drD {8.56 69.56}
-        vrefD {20.31 111.8} npD {51.0 188.5} nnD {53.5 204.5} outpD {52.735 185.8} outnD {50.235 207.8} cmD {66.9 95.0}
-        nwD {49.6 181.8} vddD {2.0 122.5} vssD {1.0 210.5}} $track] { lappend xs $ends }
-    hwire [set $track] {*}$xs
-}
-pin outp metal3 100.0 $outpD
-pin outn metal3 100.0 $outnD
 
 # LEFT LANES
 drop $vssX $rail1 $vssA $rail3 $rail5 $vssD
 drop $vddX $vddA $vddC $railV $vddD
 drop $pbX $pbA $pbD
+
+# CHANNEL D
+# Each track runs from its first to its last drop or landing.
+foreach track {pbD pcD tailD ctailD dcD drD vrefD npD nnD outpD outnD cmD nwD vddD vssD} {
+    set xs $::reach([set $track])
+    hwire [set $track] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+pin outp metal3 70.0 $outpD
+pin outn metal3 70.0 $outnD
 
 # SAVE
 select top cell
