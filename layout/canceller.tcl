@@ -175,14 +175,14 @@ proc tap {kind x1 x2 y {first {}}} {
 # TRACKS
 # Channel A, between the NMOS row and the resistor arrays
 set vssA 16.5; set ibA 17.5; set pbA 18.5; set inpA 19.5; set innA 20.5; set vddA 21.5
-set fpA 22.5; set fnA 23.5; set npA 24.5; set nnA 25.5
+set fpA 22.5; set npA 23.5; set nnA 24.5; set fnA 25.5
 # Channel B, between the resistor arrays and the switches
 set paB 55.0; set naB 56.0; set pbB 57.0; set nbB 58.0; set pcB 59.0; set ncB 60.0
 # Channel C, above the switches
 set t0C 72.0; set t1C 73.0; set t2C 74.0; set trim0C 75.0; set trim1C 76.0; set trim2C 77.0; set vddC 78.0
 # Channel D, above the pair and the CMFB
 set pbD 101.0; set pcD 102.0; set tailD 103.0; set ctailD 104.0; set dcD 105.0; set drD 106.0; set vrefD 107.0
-set npD 108.0; set nnD 109.0; set outpD 110.0; set outnD 111.0; set cmD 112.0; set nwD 113.0; set vddD 114.0; set vssD 115.0
+set outpD 108.0; set npD 109.0; set nnD 110.0; set outnD 111.0; set cmD 112.0; set nwD 113.0; set vddD 114.0; set vssD 115.0
 
 # Lanes along the left edge
 set vssX 1.0; set vddX 2.0; set pbX 3.0
@@ -520,11 +520,11 @@ foreach {name track} {XRLP vssD XRLN vssD XRRF vssD XRNW vddD} {
 
 # CAPACITORS
 # Below channel D the plates come out near the top of a capacitor, above it near the bottom, so every
-# Metal4 landing runs a short way beside its capacitor into the channel. XCNN hangs below XCNP with its
-# plates out on the right, clear of the XCNP landings.
+# Metal4 landing runs a short way beside its capacitor into the channel. XCNP hangs below XCNN, and
+# XCNN takes its plates out on the right, which makes the np and nn wires equally long.
 foreach {name w n left bottom side top bottomplate} {
-    XCNP 4.15 1 88.0 94.15 -1 outpD npD
-    XCNN 4.15 1 88.0 87.15 1 outnD nnD
+    XCNP 4.15 1 88.0 87.15 -1 outpD npD
+    XCNN 4.15 1 88.0 94.15 1 outnD nnD
     XCPB 20 2 103.5 56.5 -1 pbD vddD
     XCNW 18 2 152.6 60.5 -1 nwD vssD
     XCLP 16.4 1 25.0 117.5 -1 outpD vssD
