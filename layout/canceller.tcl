@@ -228,8 +228,8 @@ hwire $vddA $vddX 58.64
 pin ib metal3 30.0 $ibA
 pin inp metal3 57.0 $inpA
 pin inn metal3 61.0 $innA
-pin vdd metal3 30.0 $vddA
-pin vss metal3 30.0 $vssA
+pin vdd metal3 48.0 $vddA
+pin vss metal3 14.0 $vssA
 
 # R1 AND R2 ARRAYS
 # Units of the two sides alternate (p, n, p, ...) between a dummy at each end. Unit k of a side joins
@@ -377,7 +377,7 @@ foreach {k x} {0 32.0 1 34.0 2 36.0} {
         drop [gatex $name 0] $gy [set trim${k}C]
     }
     hwire [set trim${k}C] $x [expr {$x + 8.0}]
-    pin trim$k metal3 [expr {$x + 4.0}] [set trim${k}C]
+    pin trim$k metal3 [expr {33.0 + 5.4 * $k}] [set trim${k}C]
 }
 foreach {name track} {XS1P1 t0C XS1N1 t0C XS2P1 t0C XS2N1 t0C XS1P2 t1C XS1N2 t1C XS2P2 t1C XS2N2 t1C} {
     lassign $::dev($name) x
@@ -556,7 +556,7 @@ foreach track {pbD pcD tailD ctailD dcD drD vrefD npD nnD outpD outnD cmD nwD vd
     set xs $::reach([set $track])
     hwire [set $track] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
 }
-pin outp metal3 70.0 $outpD
+pin outp metal3 40.0 $outpD
 pin outn metal3 70.0 $outnD
 
 # SAVE
