@@ -4,73 +4,82 @@ The canceller is drawn by one Magic script, layout/canceller.tcl, from the kit's
 
 ![Canceller layout](../plots/canceller_layout.png)
 
-The picture is made by `make layout-plot`.
+The picture is made by `make layout-plot`, which hides the generator cells' pin labels, keeps the port labels of the top cell and draws the capacitor plates hollow to keep the file small.
 
 ## Floorplan
 
-The cell is built in horizontal bands, with the routing channels between them. Origin at the lower left, sizes in um.
+The device rows sit in horizontal bands at the lower left, with the routing channels between them. C1 stands to their right on the tracks of channel A, the smaller capacitors fill the space above C1, and the resistor bank and the large capacitors form an upper band on channel D. Origin at the lower left, sizes in um.
 
-| Band | y | Contents |
-|---|---|---|
-| NMOS row | 1 to 16 | substrate tie rail (vss), XMB0, XMB1, sinks XMSP and XMSN, followers XMFP and XMFN |
-| Channel A | 16.5 to 25.5 | vss, ib, pb, inp, inn, vdd, fp, fn, np, nn |
-| Resistor arrays | 26 to 51 | R1 unit array, fixed parts of R1 and R2, R2 unit array |
-| Channel B | 55 to 60 | segment taps of R1 (left) and R2 (right) |
-| Switches | 61 to 71 | tie rail, R1 switches, trim inverters (PMOS in their own well), R2 switches |
-| Channel C | 72 to 78 | t0b, t1b, t2b, trim0 to trim2, vdd |
-| C1 array | 28 to 75, x 94 to 206 | eight C1 units in two rows, plates taken out into the channel between the rows |
-| Pair and CMFB | 84 to 100 | CMFB diodes, vdd well (XMP0, XMRF, XMCT, XMPC, XMT), pair well nw, CMFB input well ctail |
-| Channel D | 101 to 115 | the nets of the pair and CMFB, outp, outn, vdd, vss |
-| Loads and capacitors | 116 to 308 | rppd loads, sense and reference resistors, XRNW, then XCPC, XCRF, XCNW, XCPB, XCLP, XCLN, XCNP, XCNN |
+| Band | x | y | Contents |
+|---|---|---|---|
+| NMOS row | 0 to 63 | 1 to 16 | substrate tie rail (vss), XMB0, XMB1, sinks XMSP and XMSN, followers XMFP and XMFN |
+| Channel A | 1 to 191 | 16.5 to 25.5 | vss, ib, pb, inp, inn, vdd, fp, np, nn, fn (fp to fn run on between the C1 rows) |
+| Resistor arrays | 4 to 78 | 26 to 51 | R1 unit array, fixed parts of R1 and R2, R2 unit array |
+| Channel B | 7 to 75 | 55 to 60 | segment taps of R1 (left) and R2 (right) |
+| Switches | 1 to 78 | 61 to 71 | tie rail, R1 switches, trim inverters (PMOS in their own well), R2 switches |
+| Channel C | 2 to 71 | 72 to 78 | t0b, t1b, t2b, trim0 to trim2, vdd |
+| C1 array | 83 to 191 | 1.5 to 47 | eight C1 units in two rows, plates taken out into channel A between the rows |
+| Pair and CMFB | 0 to 75 | 84 to 100 | CMFB diodes, vdd well (XMP0, XMRF, XMCT, XMPC, XMT), pair well nw, CMFB input well ctail |
+| Cross-coupled capacitors | 83 to 98 | 87 to 99.5 | XCNN above XCNP, beside the np and nn lanes |
+| Bias capacitors | 99 to 192 | 56.5 to 99.5 | XCPB, XCNW |
+| Channel D | 1 to 151 | 101 to 115 | pb, pc, tail, ctail, dc, dr, vref, outp, np, nn, outn, cm, nw, vdd, vss |
+| Upper band | 4 to 194 | 116 to 194 | rppd loads, sense and reference resistors and XRNW, then XCLP under XCLN, XCPC, XCRF |
 
-Three lanes on the left edge carry vss, vdd and pb between the bands, and four at x = 80 to 82.4 carry fp, fn, np and nn to the C1 array and on to the pair.
+Three lanes on the left edge carry vss, vdd and pb between the bands, and two at x = 81.6 and 82.4 carry np and nn from channel A up to the pair. Every capacitor takes its plates out on one side onto Metal4 landings that run beside it into its channel, so no signal wire passes under a plate.
 
 ## Matching
 
 - R1 and R2 are each drawn as one row of 16 units: a dummy, then the 14 units of the two sides alternating (p, n, p, ...) in chain order, then a dummy. Both ends of each dummy are joined on Metal2 and tied to vss, so LVS drops it. The four fixed parts sit side by side between their own two dummies.
 - Unit k of a side joins unit k+1 on alternate ends, so every tap node of a segment lies on a jumper at the top of the array and runs straight up to its switch. The R1 chain starts at the follower output (`fp`, `fn`) and the R2 chain at vss, so the switched segments are at the low-voltage ends, as in the schematic.
 - C1 of each side is four 18.24 um squares in two rows, p n n p over n p p n. The parallel units merge in LVS to the schematic's 36.48 um square.
+- The network tracks are ordered so that np and nn see the same neighbours. In channel A the order is fp, np, nn, fn, so each node couples mainly to its own side's C1 plate. In channel D it is outp, np, nn, outn, so the extra coupling adds to XCNP and XCNN. The np and nn wires from the pair to XCNP and XCNN are equally long.
 - The pair is split into halves of three fingers, placed XM1 XM2 XM2 XM1 in the nw well. The CMFB input pair is placed XMCC XMCR XMCR XMCC in the ctail well.
 - The followers and the sinks are matched side by side with the same orientation, and the `pb` mirror devices (XMP0, XMRF, XMCT) are neighbours in one well.
 - Each NMOS row has a substrate tie rail below it, and each well has its own n-tap strip tied to its net (vdd, nw, ctail).
 
 ## Sizes
 
-Generator cells are centred on their origin, so every drawn width, length and finger width must be a multiple of 10 nm to keep the 5 nm grid. The sizes that differ from the schematic are listed below. LVS compares within 1%, and all of them pass.
+Generator cells are centred on their origin, so every drawn width, length and finger width must be a multiple of 10 nm to keep the 5 nm grid. The resistors are drawn at the schematic's sizes. The switches and the pair have finger widths that differ from the schematic's width divided by the finger count, as listed below. LVS compares within 1%, and all of them pass.
 
 | Device | Schematic | Drawn | Change |
 |---|---|---|---|
-| R1 unit | l 1.3384 um | l 1.34 um | +0.12% |
-| R1 fixed part | l 20.036 um | l 20.04 um | +0.02% |
-| R2 units and fixed part | w 0.886 um | w 0.89 um | +0.45% |
-| R2 unit | l 1.4498 um | l 1.45 um | +0.01% |
-| R2 fixed part | l 21.703 um | l 21.70 um | -0.01% |
 | XS1P1, XS1N1 | 56 um, 9 fingers | 9 x 6.22 um | -0.04% |
 | XS2P1, XS2N1 | 40 um, 7 fingers | 7 x 5.71 um | -0.08% |
 | XS2P2, XS2N2 | 20 um, 3 fingers | 3 x 6.67 um | +0.05% |
 | XM1, XM2 | 20 um, 6 fingers | 6 x 3.33 um | -0.10% |
 
-The R2 width moves R2 down by about 0.45% against R1 and so the network gain by about 0.3%. A schematic with w = 0.89 um and the R2 lengths scaled by 0.89/0.886 (fixed part 21.80 um, unit 1.46 um) would bring R2 back to within 0.3% of its present value on sizes that are drawn exactly.
-
 The capacitors above 30 um are arrays of equal units: XCPC 2 x 2 of 35 um, XCRF 2 x 2 of 30 um, XCPB 2 x 2 of 20 um, XCNW 2 x 2 of 18 um. XRSP and XRSN are each two 75 um rppd segments in series, joined at the top, which LVS merges.
 
 ## Results
 
-From `make layout`, which runs `signoff run signoff/weytail_canceller.toml --only drc,lvs,pex`:
+From `make layout`, which runs `signoff run signoff/weytail_canceller.toml --only drc,lvs,pex` (the wiring figure is printed by the same command with `-v`):
 
 | Check | Result |
 |---|---|
 | DRC (kit's KLayout deck) | 0 violations |
-| LVS | match |
+| LVS | match, 84 devices and 10 ports |
 | Extraction (capacitance only) | netlist written |
-| canceller.area_um2 | 70,280 um² |
-| canceller.wiring_fF | 1,127 fF |
+| canceller.area_um2 | 37,385 um² (193.7 x 193.0 um) |
+| canceller.wiring_fF | 996 fF |
 
-`signoff run signoff/weytail_canceller.toml --only faults` catches the layout fault tests/faults/r2_bit2_bypass_on_bit1_segment.patch in LVS. In that patch the bit 2 bypass of R2 (p side) is strapped to the r2pc track, so it bridges the bit 1 segment.
+The network nodes carry the wiring capacitance below, summed over the coupling capacitors of the netlist that the pex check writes (build/signoff/weytail_canceller/netlists/canceller.spice).
 
-`signoff run signoff/weytail_canceller.toml --only spec` simulates the residual bench with this extracted canceller in the schematic channel. It reads 0.0019 to 0.022% (at most 1%, worst at slow). The row itself stays failed, because the other blocks have no layout yet.
+| Node | p side | n side |
+|---|---|---|
+| np, nn | 75.9 fF | 76.5 fF |
+| fp, fn | 93.6 fF | 92.5 fF |
 
-The area is set by the capacitor field, which holds about 14,600 um² of MIM and is not packed yet.
+`signoff run signoff/weytail_canceller.toml --only faults -v` catches the layout fault tests/faults/r2_bit2_bypass_on_bit1_segment.patch in LVS. In that patch the bit 2 bypass of R2 (p side) is strapped to the r2pc track, so it bridges the bit 1 segment.
+
+`signoff run signoff/weytail_canceller.toml --only spec -v` simulates the residual bench with this extracted canceller in the schematic channel (limit 1%):
+
+| Corner | Residual spread |
+|---|---|
+| typ | 0.0059% |
+| slow | 0.0189% |
+| fast | 0.0021% |
+
+The MIM (about 14,600 um²) fills 39% of the cell. The height of the upper band is set by the 75 um sense resistors and XCPC, and its width by XCPC and XCRF side by side. A smaller cell would need the large capacitors over the device bands, which we avoid to keep signal wires out from under the plates.
 
 ## Design failures
 
@@ -80,5 +89,6 @@ The area is set by the capacitor field, which holds about 14,600 um² of MIM and
 - DRC found 85 Metal2 spacing errors (M2.b). Cause: the generator's gate Via1 and Metal2 sit 0.15 um from the drain and source strips. Fix: the gates are drawn without the generator's Via1, and a Metal1 riser carries each gate to a Via1 and Via2 stack 0.4 um higher.
 - The residual bench on the extracted canceller stopped with a singular matrix at a dummy's node. Cause: the dummies were shorted but left floating, so that node had no DC path. Fix: each dummy is tied to a vss rail.
 - DRC found Metal2 and Metal3 areas under 0.144 um² (M2.d, M3.d) at one-finger gates and via landings. Fix: larger pads.
-- DRC found Metal5 and TopMetal1 spacing errors (M5.b, TM1.b) between XCNP and the tab of XCNN. Fix: XCNN moved 6 um to the right.
+- DRC found Metal5 and TopMetal1 spacing errors (M5.b, TM1.b) between XCNP and the tab of XCNN when both stood side by side above channel D. Fix: XCNN moved 6 um to the right. They now stand one above the other with their plates out on opposite sides.
 - DRC found a Via2 spacing error (V2.b) between a well tie and an inverter source. Fix: the tie's via is placed at the end of the well.
+- In the first packed floorplan np and nn differed by 3.4 fF (74.7 and 71.3 fF) and fp and fn by 2.0 fF. Cause: channel A ran fp, fn, np, nn and channel D vref, np, nn, outp, so each node had other neighbours than its partner, and XCNN hung below XCNP with longer wires. Fix: the track orders and the XCNP and XCNN positions above, which bring both pairs within 1.1 fF.
