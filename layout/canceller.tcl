@@ -173,7 +173,8 @@ proc tap {kind x1 x2 y {first {}}} {
 }
 
 # TRACKS
-# Channel A, between the NMOS row and the resistor arrays
+# Channel A, between the NMOS row and the resistor arrays. np and nn run between fp and fn, and in
+# channel D between outp and outn, so the two sides see the same neighbours.
 set vssA 16.5; set ibA 17.5; set pbA 18.5; set inpA 19.5; set innA 20.5; set vddA 21.5
 set fpA 22.5; set npA 23.5; set nnA 24.5; set fnA 25.5
 # Channel B, between the resistor arrays and the switches
@@ -394,7 +395,7 @@ hwire $vddC $vddX 46.0
 
 # C1, COMMON CENTROID
 # Row 0 reads p n n p and row 1 n p p n. Row 0 takes its plates out on the left, row 1 on the right,
-# straight onto the fp, fn, np and nn tracks of channel A, which run on between the rows.
+# straight onto the network tracks of channel A, which run on between the rows.
 set c1x 97.5; set c1pitch 26.44
 set c1reach {}
 foreach {c row side} {0 0 p 1 0 n 2 0 n 3 0 p 0 1 n 1 1 p 2 1 p 3 1 n} {
