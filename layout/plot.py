@@ -22,7 +22,7 @@ def main(gds, png, width=1200):
         source = (node.source_layer, node.source_datatype)
         if node.source_datatype == TEXT and source != PORTS:
             node.visible = False
-        # Solid plate fills would make most of the file.
+        # Filled plates would make up most of the file.
         if source in PLATES:
             node.dither_pattern = HOLLOW
         layers.next()
