@@ -25,15 +25,15 @@ XI2N t2b trim2 vss vss sg13_lv_nmos w=0.5u l=0.13u        ; matches XI0N, trim2
 * isolates from that end bends the response between the zero and the pole.
 * NETWORK, P SIDE
 XR1P1 fp r1pa vss rhigh w=0.5u l=1.34u                    ; R1 bit 0 unit, 4.654 kohm (0.0571 R)
-XS1P1 fp t0b r1pa vss sg13_lv_nmos w=56u l=0.13u ng=9     ; bit 0 bypass, widest, outermost at fp
+XS1P1 fp t0b r1pa vss sg13_lv_nmos w=67.5u l=0.13u ng=9   ; bit 0 bypass, widest, outermost at fp
 XR1P2A r1pa r1pa2 vss rhigh w=0.5u l=1.34u                ; R1 bit 1 unit, matches XR1P1
 XR1P2B r1pa2 r1pb vss rhigh w=0.5u l=1.34u                ; R1 bit 1 unit, matches XR1P1
-XS1P2 r1pa t1b r1pb vss sg13_lv_nmos w=28u l=0.13u ng=5   ; bit 1 bypass, 1/2 XS1P1 for 2 units
+XS1P2 r1pa t1b r1pb vss sg13_lv_nmos w=33.5u l=0.13u ng=5 ; bit 1 bypass, 1/2 XS1P1 for 2 units
 XR1P4A r1pb r1pb1 vss rhigh w=0.5u l=1.34u                ; R1 bit 2 unit, matches XR1P1
 XR1P4B r1pb1 r1pb2 vss rhigh w=0.5u l=1.34u               ; R1 bit 2 unit, matches XR1P1
 XR1P4C r1pb2 r1pb3 vss rhigh w=0.5u l=1.34u               ; R1 bit 2 unit, matches XR1P1
 XR1P4D r1pb3 r1pc vss rhigh w=0.5u l=1.34u                ; R1 bit 2 unit, matches XR1P1
-XS1P4 r1pb t2b r1pc vss sg13_lv_nmos w=14u l=0.13u ng=2   ; bit 2 bypass, 1/4 XS1P1 for 4 units
+XS1P4 r1pb t2b r1pc vss sg13_lv_nmos w=15u l=0.13u ng=2   ; bit 2 bypass, 1/4 XS1P1 for 4 units
 XR1PF r1pc np vss rhigh w=0.5u l=20.04u                   ; R1 fixed part, 0.8 R = 65.2 kohm
 XC1P fp np cap_cmim w=36.48u l=36.48u                     ; C1 2.00 pF, 167.9 ns zero, code 4
 XR2PF np r2pa vss rhigh w=0.89u l=21.8u                   ; R2 fixed 36.8 kohm, contact share as R1
@@ -50,15 +50,15 @@ XS2P1 r2pc t0b vss vss sg13_lv_nmos w=40u l=0.13u ng=7    ; bit 0 bypass, widest
 
 * NETWORK, N SIDE
 XR1N1 fn r1na vss rhigh w=0.5u l=1.34u                    ; matches XR1P1
-XS1N1 fn t0b r1na vss sg13_lv_nmos w=56u l=0.13u ng=9     ; matches XS1P1
+XS1N1 fn t0b r1na vss sg13_lv_nmos w=67.5u l=0.13u ng=9     ; matches XS1P1
 XR1N2A r1na r1na2 vss rhigh w=0.5u l=1.34u                ; matches XR1P2A
 XR1N2B r1na2 r1nb vss rhigh w=0.5u l=1.34u                ; matches XR1P2B
-XS1N2 r1na t1b r1nb vss sg13_lv_nmos w=28u l=0.13u ng=5   ; matches XS1P2
+XS1N2 r1na t1b r1nb vss sg13_lv_nmos w=33.5u l=0.13u ng=5   ; matches XS1P2
 XR1N4A r1nb r1nb1 vss rhigh w=0.5u l=1.34u                ; matches XR1P4A
 XR1N4B r1nb1 r1nb2 vss rhigh w=0.5u l=1.34u               ; matches XR1P4B
 XR1N4C r1nb2 r1nb3 vss rhigh w=0.5u l=1.34u               ; matches XR1P4C
 XR1N4D r1nb3 r1nc vss rhigh w=0.5u l=1.34u                ; matches XR1P4D
-XS1N4 r1nb t2b r1nc vss sg13_lv_nmos w=14u l=0.13u ng=2   ; matches XS1P4
+XS1N4 r1nb t2b r1nc vss sg13_lv_nmos w=15u l=0.13u ng=2     ; matches XS1P4
 XR1NF r1nc nn vss rhigh w=0.5u l=20.04u                   ; matches XR1PF
 XC1N fn nn cap_cmim w=36.48u l=36.48u                     ; matches XC1P
 XR2NF nn r2na vss rhigh w=0.89u l=21.8u                   ; matches XR2PF

@@ -291,7 +291,7 @@ foreach {name track} {XR1PF pcB XR1NF ncB XR2PF paB XR2NF naB} {
 tap p 0.6 37.0 61.5
 tap p 47.5 78.0 61.5
 hwire $rail3 $vssX 78.0 0.4
-foreach {name x w nf} {XS1P1 6.5 6.22 9 XS1N1 12.5 6.22 9 XS1P2 17.5 5.6 5 XS1N2 21.0 5.6 5 XS1P4 25.8 7 2 XS1N4 27.4 7 2
+foreach {name x w nf} {XS1P1 6.5 7.5 9 XS1N1 12.5 7.5 9 XS1P2 17.5 6.7 5 XS1N2 21.0 6.7 5 XS1P4 25.8 7.5 2 XS1N4 27.4 7.5 2
                        XS2P1 50.0 5.71 7 XS2N1 54.5 5.71 7 XS2P2 59.0 6.67 3 XS2N2 62.5 6.67 3 XS2P4 66.5 5 2 XS2N4 70.0 5 2} {
     mos $name nmos $x 66.595 $w 0.13 $nf
     set ::up($name) [strap $name D [expr {$w / 4.0}]]

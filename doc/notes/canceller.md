@@ -13,7 +13,7 @@ Each input drives an NMOS source follower (48/0.3 um, about 240 uA from a 120/1 
 
 R2 is drawn 0.886 um wide so that its contact share equals that of R1, which keeps R2/(R1+R2) constant over the corners (0.3607 at typ, 0.3606 at slow, code 4).
 
-Each segment is bypassed by an NMOS switch (L 0.13 um) whose gate comes from one inverter per trim bit, so a segment is in the path when its bit is 1. The R2 segments sit at the vss end. The R1 segments sit at the follower end, below 0.3 V at slow (`fp` = 0.25 V). We did not put them at the network node as the plan suggests, because the junction and channel capacitance of the closed switches (about 100 fF) would then load the network node and lower the gain above the zero by several percent. The widest switch is outermost in both arrays (R1: 56, 28, 14 um; R2: 40, 20, 10 um).
+Each segment is bypassed by an NMOS switch (L 0.13 um) whose gate comes from one inverter per trim bit, so a segment is in the path when its bit is 1. The R2 segments sit at the vss end. The R1 segments sit at the follower end, below 0.3 V at slow (`fp` = 0.25 V). We did not put them at the network node as the plan suggests, because the junction and channel capacitance of the closed switches (about 100 fF) would then load the network node and lower the gain above the zero by several percent. The widest switch is outermost in both arrays (R1: 67.5, 33.5, 15 um; R2: 40, 20, 10 um). The R1 switches were widened by about 20% when the follower outputs rose by 30 mV, to keep the code-0 zero within 1% at slow (0.89%, canceller_trim, slow; 0.68% at typ).
 
 The network node (about 0.12 V at typ) drives a PMOS pair (20/0.13 um in six fingers, wide for a low V_DSsat) with 5.8 kohm rppd loads to vss and a tail from a 120/0.6 um source. The pair's well is tied to vdd through an rhigh of 0.5/50 um (162 kohm at typ) and held to vss by a 36 um square cmim (1.95 pF), so it sits at vdd at DC and stays quiet above about 500 kHz. The pair gain is set to 3.0 rather than 2.5 to make up for the follower gain of 0.83, so the whole block gives 0.90 at DC and 2.41 at 20 MHz. Two cross-coupled 26 fF cmim caps (output to the opposite-phase network node) cancel the pair input capacitance, which would otherwise add to C1 in the pole.
 

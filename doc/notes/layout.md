@@ -43,7 +43,6 @@ Generator cells are centred on their origin, so every drawn width, length and fi
 
 | Device | Schematic | Drawn | Change |
 |---|---|---|---|
-| XS1P1, XS1N1 | 56 um, 9 fingers | 9 x 6.22 um | -0.04% |
 | XS2P1, XS2N1 | 40 um, 7 fingers | 7 x 5.71 um | -0.08% |
 | XS2P2, XS2N2 | 20 um, 3 fingers | 3 x 6.67 um | +0.05% |
 | XM1, XM2 | 20 um, 6 fingers | 6 x 3.33 um | -0.10% |
@@ -92,3 +91,4 @@ The MIM (about 14,600 um²) fills 39% of the cell. The height of the upper band 
 - DRC found Metal5 and TopMetal1 spacing errors (M5.b, TM1.b) between XCNP and the tab of XCNN when both stood side by side above channel D. Fix: XCNN moved 6 um to the right. They now stand one above the other with their plates out on opposite sides.
 - DRC found a Via2 spacing error (V2.b) between a well tie and an inverter source. Fix: the tie's via is placed at the end of the well.
 - In the first packed floorplan np and nn differed by 3.4 fF (74.7 and 71.3 fF) and fp and fn by 2.0 fF. Cause: channel A ran fp, fn, np, nn and channel D vref, np, nn, outp, so each node had other neighbours than its partner, and XCNN hung below XCNP with longer wires. Fix: the track orders and the XCNP and XCNN positions above, which bring both pairs within 1.1 fF.
+- The R1 bypass switches were widened by 20% (67.5, 33.5 and 15 um) after the canceller's follower outputs rose, because their overdrive at slow fell to 0.22 V and the code-0 zero came 1.01% high (canceller_trim, slow). At 8.4 um fingers the bit 2 switch's gate came within 0.3 um of the switch row's substrate tap (pSD.j). Fix: 7.5 um fingers for bit 2 (15 um), with which the code-0 zero reads 0.89% at slow.
