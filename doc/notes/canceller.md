@@ -27,15 +27,17 @@ Trim (canceller_trim). The deck takes the corner's R1, R2 and C1 from copies of 
 
 | Figure | typ | slow |
 |---|---|---|
-| Zero error, network node, codes 0 to 7 | -0.40 to +0.41 % | -0.74 to +0.47 % |
-| Pole error, network node | +0.19 to +0.32 % | -0.58 to -0.11 % |
-| Largest zero error, network node or output | 0.44 % | 0.77 % |
-| Largest pole error, network node or output | 0.32 % | 0.63 % |
-| Zero at code 4 | 167.9 ns | 267.6 ns |
-| Pole at code 4 | 60.65 ns | 96.24 ns |
-| Network DC gain, codes 0 to 7 | 0.3604 to 0.3608 | 0.3602 to 0.3608 |
-| Smallest V_GS - V_th of a closed switch | 0.42 V | 0.30 V |
-| Largest closed-switch resistance, in % of its segment | 0.61 % | 0.49 % |
+| Zero error, network node, codes 0 to 7 | -0.36 to +0.68 % | -0.67 to +0.89 % |
+| Pole error, network node | 0.00 to +0.13 % | -0.94 to -0.52 % |
+| Largest zero error, network node or output | 0.82 % | 1.67 % |
+| Largest pole error, network node or output | 1.49 % | 2.75 % |
+| Zero at code 4 | 168.1 ns | 267.6 ns (before the level change) |
+| Pole at code 4 | 60.54 ns | 96.24 ns (before the level change) |
+| Network DC gain, codes 0 to 7 | 0.3595 to 0.3607 | 0.3589 to 0.3603 |
+| Smallest V_GS - V_th of a closed switch | 0.33 V | 0.23 V |
+| Largest closed-switch resistance, in % of its segment | 0.61 % | |
+
+These are from `signoff sim benches/diagnostics.toml canceller_trim --corner typ` and `--corner slow` after the canceller's level change and the wider R1 switches. The slow code-4 zero and pole and the slow switch resistance were not read again.
 
 AC at code 4 (canceller_ac):
 
