@@ -31,13 +31,13 @@ Trim (canceller_trim). The deck takes the corner's R1, R2 and C1 from copies of 
 | Pole error, network node | 0.00 to +0.13 % | -0.94 to -0.52 % |
 | Largest zero error, network node or output | 0.82 % | 1.67 % |
 | Largest pole error, network node or output | 1.49 % | 2.75 % |
-| Zero at code 4 | 168.1 ns | 267.6 ns (before the level change) |
-| Pole at code 4 | 60.54 ns | 96.24 ns (before the level change) |
-| Network DC gain, codes 0 to 7 | 0.3595 to 0.3607 | 0.3589 to 0.3603 |
+| Zero at code 4 | 168.1 ns | 268.2 ns |
+| Pole at code 4 | 60.54 ns | 95.87 ns |
+| Network DC gain, codes 0 to 7 | 0.3595 to 0.3607 | 0.3589 to 0.3607 |
 | Smallest V_GS - V_th of a closed switch | 0.33 V | 0.23 V |
-| Largest closed-switch resistance, in % of its segment | 0.61 % | |
+| Largest closed-switch resistance, in % of its segment | 0.61 % | 0.64 % |
 
-These are from `signoff sim benches/diagnostics.toml canceller_trim --corner typ` and `--corner slow` after the canceller's level change and the wider R1 switches. The slow code-4 zero and pole and the slow switch resistance were not read again.
+These are from `signoff sim benches/diagnostics.toml canceller_trim --corner typ` and `--corner slow` after the canceller's level change and the wider R1 switches.
 
 AC at code 4 (canceller_ac):
 
