@@ -39,7 +39,7 @@ def scan(lines):
 
 def hazards(folder):
     """(log, line) pairs of every hazard, the number of resolved singular warnings, and the number of logs read."""
-    logs = sorted(path for pattern in ("run.log", "trim.log") for path in Path(folder).rglob(pattern))
+    logs = sorted(path for pattern in ("run.log", "trim.log", "loops.log", "dc.log") for path in Path(folder).rglob(pattern))
     found, resolved = [], 0
     for path in logs:
         bad, fine = scan(path.read_text(errors="replace").splitlines())
