@@ -127,16 +127,8 @@ def residual_pct(time, value, start, delay=RESIDUAL_DELAY):
 
 def tail_rms_pct(time, value, start, first=TAIL_START, last=TAIL_STOP):
     """Rms of the output from first to last after the peak, less the baseline, in % of the peak height."""
-    base = baseline(time, value, start)
-    peak_time, height = peak(time, value, start)
-    if height == 0:
-        raise MeasurementError("no pulse")
-    begin, end = start + peak_time + first, start + peak_time + last
-    if end > time[-1]:
-        raise MeasurementError(f"record does not reach {end:g} s")
-    grid = np.linspace(begin, end, 2001)
-    relative = (np.interp(grid, time, value) - base) / height
-    return 100 * float(np.sqrt(np.mean(relative ** 2)))
+    _, level, height = late_window(time, value, start, first, last, points=2001)
+    return 100 * float(np.sqrt(np.mean((level / height) ** 2)))
 
 
 # TRIM
