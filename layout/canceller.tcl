@@ -50,8 +50,8 @@ proc device {name type x y args} {
 
 # A MOS has its gate contacts on top only, which moves the channel 95 nm below the origin. Its gate
 # gets no Via1 from the generator, whose Metal2 there would sit 0.15 um from the drain and source strips.
-proc mos {name type x y w l nf} {
-    device $name sg13_lv_$type $x $y w $w l $l nf $nf topc 1 botc 0 conn_gates 1 guard 0 viagate 0
+proc mos {name type x y w l nf args} {
+    device $name sg13_lv_$type $x $y w $w l $l nf $nf topc 1 botc 0 conn_gates 1 guard 0 viagate 0 {*}$args
     set ::dev($name) [list $x [expr {$y - 0.095}] $w [expr {$l + 0.38}] $nf]
 }
 proc column {name j} {
@@ -175,15 +175,15 @@ proc tap {kind x1 x2 y {first {}}} {
 # TRACKS
 # Channel A, between the NMOS row and the resistor arrays. np and nn run between fp and fn, and in
 # channel D between outp and outn, so the two sides see the same neighbours.
-set vssA 16.5; set ibA 17.5; set pbA 18.5; set inpA 19.5; set innA 20.5; set vddA 21.5
-set fpA 22.5; set npA 23.5; set nnA 24.5; set fnA 25.5
+set vssA 16.5; set ibA 17.5; set pbA 18.5; set vddA 19.5; set innA 20.5; set inpA 21.5
+set npA 22.5; set fpA 23.5; set fnA 24.5; set nnA 25.5
 # Channel B, between the resistor arrays and the switches
 set paB 55.0; set naB 56.0; set pbB 57.0; set nbB 58.0; set pcB 59.0; set ncB 60.0
 # Channel C, above the switches
 set t0C 72.0; set t1C 73.0; set t2C 74.0; set trim0C 75.0; set trim1C 76.0; set trim2C 77.0; set vddC 78.0
 # Channel D, above the pair and the CMFB
 set pbD 101.0; set pcD 102.0; set tailD 103.0; set ctailD 104.0; set dcD 105.0; set drD 106.0; set vrefD 107.0
-set outpD 108.0; set npD 109.0; set nnD 110.0; set outnD 111.0; set cmD 112.0; set nwD 113.0; set vddD 114.0; set vssD 115.0
+set outpD 108.0; set npD 109.0; set nwD 110.0; set nnD 111.0; set outnD 112.0; set cmD 113.0; set vssD 114.0; set vddD 115.0
 
 # Lanes along the left edge
 set vssX 1.0; set vddX 2.0; set pbX 3.0
@@ -419,8 +419,8 @@ hwire $fpA 6.245 $c1end
 hwire $fnA 10.205 $c1end
 hwire $npA 36.0 $c1end
 hwire $nnA 38.0 $c1end
-drop 81.6 $npA $npD
-drop 82.4 $nnA $nnD
+drop 81.4 $npA $npD
+drop 78.4 $nnA $nnD
 
 # PAIR AND CMFB
 set rail5 [tap p 0.6 14.0 84.5]
@@ -453,7 +453,7 @@ mos XMP0 pmos 18.0 93.595 10 1 1
 mos XMRF pmos 21.0 93.595 10 1 1
 mos XMCT pmos 25.5 93.595 12 1 2
 mos XMPC pmos 30.0 93.595 6 0.6 2
-mos XMT pmos 39.0 93.595 10 0.6 12
+mos XMT pmos 39.0 93.595 10 0.6 12 viadrn -50 viasrc +50
 lassign [pins XMP0 2.5] d s gy
 hwire $gy 17.31 18.0
 drop 17.31 $d $gy $pbD
