@@ -471,7 +471,6 @@ hwire $gy 29.02 [gatex XMPC 0]
 drop 29.02 $d $gy $pcD
 drop 30.0 $s $railV
 lassign [pins XMT 2.5] d s gy
-drop [column XMT 0] $d $tailD
 drop [column XMT 12] $d $tailD
 drop [column XMT 1] $s $railV
 drop [column XMT 11] $s $railV
