@@ -173,9 +173,10 @@ proc tap {kind x1 x2 y {first {}}} {
 }
 
 # TRACKS
-# Channel A, between the NMOS row and the resistor arrays. np and nn run between fp and fn, and in
-# channel D between outp and outn, so the two sides see the same neighbours.
-set vssA 16.5; set ibA 17.5; set pbA 18.5; set vddA 19.5; set innA 20.5; set inpA 21.5
+# Channel A, between the NMOS row and the resistor arrays. fp and fn run between np and nn, so the two
+# network nodes are kept apart by the follower outputs, and vdd lies below vss, away from np. In channel D
+# np and nn lie on either side of nw, with outp beside np and outn beside nn.
+set vddA 16.5; set vssA 17.5; set ibA 18.5; set pbA 19.5; set innA 20.5; set inpA 21.5
 set npA 22.5; set fpA 23.5; set fnA 24.5; set nnA 25.5
 # Channel B, between the resistor arrays and the switches
 set paB 55.0; set naB 56.0; set pbB 57.0; set nbB 58.0; set pcB 59.0; set ncB 60.0
@@ -419,6 +420,7 @@ hwire $fpA 6.245 $c1end
 hwire $fnA 10.205 $c1end
 hwire $npA 36.0 $c1end
 hwire $nnA 38.0 $c1end
+# The np and nn lanes stand 3 um apart. At 0.8 um they added about 7 fF between the network nodes.
 drop 81.4 $npA $npD
 drop 78.4 $nnA $nnD
 
@@ -453,6 +455,9 @@ mos XMP0 pmos 18.0 93.595 10 1 1
 mos XMRF pmos 21.0 93.595 10 1 1
 mos XMCT pmos 25.5 93.595 12 1 2
 mos XMPC pmos 30.0 93.595 6 0.6 2
+# XMT has its drain vias on the upper half of each finger and its source vias on the lower half, so the
+# tail and vdd Metal2 strips never run side by side. The tail leaves from the right-hand column only,
+# which keeps the tail track clear of most of pc.
 mos XMT pmos 39.0 93.595 10 0.6 12 viadrn -50 viasrc +50
 lassign [pins XMP0 2.5] d s gy
 hwire $gy 17.31 18.0
