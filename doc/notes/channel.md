@@ -42,6 +42,10 @@ corner, so the comparison is read at typ.
   point failed. Fix: 10 Mohm from the hit node to ground, as the ladder's high-voltage feed gives.
 - The first shape_ideal deck took each trace's polarity with sgn(), which this ngspice's nutmeg does not
   have, and the run failed. Fix: the sum of the two extremes divided by its magnitude.
+- At ss, -40 C, 1.08 V with best-case passives the trim search's operating point did not converge at
+  code 6 in the first cut, with every stepping method failing. It converges at every code since the
+  canceller's level change (see Crossings), which points at the canceller's low follower and network
+  levels of the first cut, but the failing case was not traced further.
 - Supply rejection with mismatch was 16 dB at first against 35 dB. Four attempts (recorded in
   signoff/pending and in the block notes) brought it to 23.2 dB. Not fixed.
 
@@ -50,7 +54,3 @@ corner, so the comparison is read at typ.
 - The canceller adds 1.36 points of the shoulder and 0.40 ns of peaking time at its output (shape_ideal,
   typ), of which 0.38 points and 0.10 ns follow from its code-4 zero, pole and pair pole. The rest is in the
   transistor canceller and is not changed yet.
-- At ss, -40 C, 1.08 V with best-case passives the trim search's operating point does not converge at
-  code 6, with dynamic and true gmin stepping and source stepping all failing, and also when each code
-  starts from the previous code's solution. The cause is not found. The other benches hold at that
-  crossing (make crossings).
