@@ -45,8 +45,9 @@ the run's result.
      - binding rows
      - Degeneration sets the 2.15 ns pole, the load sets 1.15 ns, DC gain 0.7, and the gain moves to
        integrator_a and the canceller pair. No pair exceeds gm R_L = 5.
-     - integrator_b_ac deck (make review). Result at typ, slow, fast: DC gain 0.727, 0.768, 0.679; zero 13.4,
-       15.2, 11.5 ns; poles 2.75/1.02, 2.91/1.10, 2.53/0.92 ns (off the 2.15/1.15 ns target, case C3).
+     - integrator_b_ac deck (make review). Result at typ, slow, fast: DC gain 0.727, 0.769, 0.676; zero 13.4,
+       15.0, 11.6 ns; poles 2.48/0.84, 2.60/0.90, 2.29/0.76 ns, the plan's pole sum of 3.3 ns at typ on the
+       ratio that the pair's output conductance allows (cases C3 and F4).
    * - R5
      - integrator_a's output level never reaches integrator_b's input window.
      - binding rows
@@ -62,13 +63,14 @@ the run's result.
        come from the bias current, and the halves are matched. A local rail for the preamp loads is the
        next step if the first cut misses.
      - psrr bench with 20 samples at every corner; psrr_blocks with 20 samples (make review). Result:
-       missed, 23.2 dB at worst against 35 dB after four attempts; pending.
+       missed, 23.9 dB at worst against 35 dB after four attempts; pending with its diagnosis (F7).
    * - R7
      - The fast corner peaks at 7.0 to 7.15 ns with ideal blocks and the restorer pulls it earlier, while
        longer poles push slow past 12 ns.
      - binding row peak_time
      - Shaping poles of 2.15 ns, peaking time read at the searched code, at most 0.5 ns of parasitic delay.
-     - trim bench at every corner. Result: 7.79 to 11.57 ns; 7.83 to 11.38 ns at the crossings.
+     - trim bench at every corner. Result: 7.94 to 11.25 ns with the canceller extracted; 8.07 to 11.23 ns at the
+       crossings (make crossings).
    * - R8
      - Straw ladders without a DC path make the operating point fail and fall back to a pseudo-transient,
        which can hide a dead bias generator.
@@ -88,9 +90,10 @@ the run's result.
      - Transmission gates do not conduct near mid-supply at slow, so the trim does nothing there.
      - margin
      - Switched segments at the low end of each array, NMOS switches, R2 returned to vss.
-     - canceller_trim deck (make review). Result at slow: zero within 0.73% and pole within 0.58% of
-       R (0.8 + 0.0571 k) C at every code, closed switches with at least 0.30 V of overdrive. The R1
-       switches sit at the follower end of R1 (doc/architecture_changes.md).
+     - canceller_trim deck (make review). Result at slow: zero within 0.89% and pole within 0.94% of
+       R (0.8 + 0.0571 k) C at the network node at every code, closed switches with at least 0.23 V of
+       overdrive (the followers sit 30 mV higher since F10, and the R1 switches are 20% wider for it).
+       The R1 switches sit at the follower end of R1 (doc/architecture_changes.md).
    * - R11
      - The 2 fC residual is tens of microvolts at the limit, below the simulator's default error.
      - margin
@@ -101,9 +104,9 @@ the run's result.
    * - R12
      - The 100 ns residual alone barely tells the trim codes apart.
      - margin
-     - The search minimises the rms of the canceller output from 20 to 300 ns after the peak.
-     - trim bench prints the rms of every code. Result: the window is led by a shoulder 20 to 50 ns after
-       the peak, so the search picks code 0 at most corners; the 100 ns residual rows hold there.
+     - The search minimised the rms of the canceller output from 20 to 300 ns after the peak. That window
+       was led by the pulse's shoulder, and F1 replaced it.
+     - trim bench prints the rms of every code. Result: see F1.
    * - S1
      - A start-up bench that compares against the final current passes when the core never starts,
        and a 1 us ramp can start a loop by its displacement current alone.
@@ -137,15 +140,15 @@ the run's result.
      - The restorer loop's 20 to 32 ns time constant leaves the stored baseline visible 100 ns after the
        peak, so the trimmed channel residual at slow rises toward the 2.5% limit for wider zones.
      - margin on residual_trimmed
-     - Not changed yet. The trim bench holds the row at every corner.
-     - trim bench at slow
+     - The loop's time constant was weighed against the undershoot, the ENC and the margin (F5) and kept.
+     - trim bench at every corner. Result: 0.02 to 0.96% of the peak, worst at slow.
    * - C3
      - integrator_b's poles (2.74 and 1.02 ns) and the slower restorer loop move the slow corner's peaking
        time to within about 0.1 to 0.4 ns of the 12 ns limit once parasitics are counted.
      - margin on peak_time
-     - Not changed yet. The trim bench holds the row at every corner, and make crossings runs it with
-       best-case passives at slow and cold.
-     - trim bench at slow; make crossings
+     - integrator_b's pole sum brought to 3.3 ns (F4).
+     - trim bench at every corner; make crossings. Result: 7.94 to 11.25 ns with the canceller extracted, 11.25 ns
+       at slow against the 11.4 ns that F4 asks.
    * - C4
      - integrator_a's inputs reach their bias only through 5.8 Mohm after power-up. With the kit's spread
        of rhigh times cmim the time constant is 10 to 28 us, so the channel needs 45 to 120 us to settle
@@ -154,3 +157,111 @@ the run's result.
      - Not fixed. A precharge across each coupling resistor during start-up is the suggested fix. Listed
        in signoff/pending.
      - not run
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut was read as at a design review: its netlists, benches, measurement code, tests, fault,
+pending list and documents, with the records of a clean clone's sign-off run and decks copied from its run
+folders. The changes that followed were reviewed once more against the specification and the plan before
+they were made. The results below come from the clean clone's ``.ci/run`` of 2026-12-22, 01:18 UTC unless a row names
+another run, with the canceller extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The trim search picked code 0 at typ and slow and code 2 at fast. 88 to 94% of its 20 to 300 ns
+       window at typ was the pulse's shoulder 20 to 50 ns after the peak, which shrinks as R C is cut,
+       while the canceller's late tail nulls near code 3.
+     - margin (trim mis-set by about 20%)
+     - The rms is taken from 150 to 300 ns after the canceller's peak, less a constant. The constant (the
+       slow high-passes' share, about -0.065% of the peak from integrator_a's input coupling) comes from
+       one fit of every code's window to its own network decay, a shared slower tail and the constant.
+     - trim bench, which prints every code's rms; tests/test_trim.py with synthetic pulses that carry a
+       shoulder, a constant and a tail of known null, in both orders of the codes, and a missing and a
+       garbled record. Result: code 4, 0 and 7 at typ, slow and fast; codes 7, 7 and 1 at the three
+       crossings (make crossings).
+   * - F2
+     - No row saw a mis-set canceller: the spread cannot see a linear error, and the trimmed residual is
+       read behind the restorer, which takes most of the slow tail out.
+     - margin
+     - Rows of the project's own. canceller_tail holds the late tail at the searched code at typ to 0.15%
+       of the peak. At slow and fast the passives' spread lies beyond the trim range, so canceller_trim_slow
+       and canceller_trim_fast hold that the search returns code 0 and code 7.
+     - trim bench. Result: 0.054% at typ at code 4 (code 3 reads 0.054% too, codes 0 and 7 read 0.31 and 0.25%), code 0 at slow and code 7 at fast.
+   * - F3
+     - The hit's 0.1 ns rectangle was built from u() steps with no breakpoints, so its charge depended on
+       the time step (79.35 mV at a 50 ps step, 78.52 mV at 10 ps).
+     - figure error of about 1%
+     - The delta is a PWL source with 1 ps edges, in the hit and in the delta of the noise bench.
+     - pulse bench against pulse_fine at a 10 ps step (make review). Result at typ: 82.45 and 82.33 mV, 0.14%
+       apart (``signoff sim`` of both at typ, before the canceller was drawn).
+   * - F4
+     - The canceller output carried +5 to +9% of its peak 20 ns after it against about 1.5% for an ideal
+       chain, and the slow corner peaked at 11.57 ns against 12 ns before any drawn parasitics.
+     - margin (peak_time), pulse shape
+     - A comparison with an ideal pole-zero chain on the same ladder (shape_ideal) put 5.9 of the 7.3
+       points at 20 ns on the ladder's delayed return of the charge. Of the circuit's share, integrator_b's
+       poles were brought to the plan's pole sum of 3.3 ns on the ratio that its pair's output conductance
+       allows. The canceller's own share (1.4 points, 0.4 ns) is not changed.
+     - shape_ideal (make review, doc/notes/integrators.md); trim bench at slow. Result: the circuit's share
+       fell from 0.81 to 0.33 points at 20 ns (typ), and slow peaks at 11.25 ns with the canceller extracted.
+   * - F5
+     - Inside its zone the restorer is a high-pass of about 23 ns, so a 2 fC hit undershoots by a fixed 32%
+       of its peak. Above the zone it slews (4.6 mV at 25 fC, 5.4 mV at 60 fC). No figure showed either.
+     - pulse shape, datasheet
+     - The residual bench saves the outputs and prints the undershoot at 2 fC in % of the peak, at 60 fC in
+       mV and fC, and the in-zone time constant fitted to the 2 fC record. Four C_I sizes were weighed
+       against the trimmed residual, the ENC and the loop's margin, and 3.2 pF was kept. The baseline shift
+       at rate needs the model and was not weighed.
+     - residual bench at every corner; tests/test_baseline.py and tests/test_post.py. Result: undershoot at 2 fC of 30.9, 26.5 and 35.0% of the peak at typ, slow and fast, at 60 fC of 5.31, 3.97 and 7.66 mV (1.68, 1.24 and 2.69 fC), fitted time constant 17.7, 24.6 and 12.9 ns.
+   * - F6
+     - Probe sources sat inside the product netlists. LVS refuses ideal elements, and the canceller's cm and
+       cmx would be two nets in the schematic and one in the layout.
+     - drawn core (LVS)
+     - The product netlists carry no probe. The loops bench puts them into a copy of the netlist that signoff
+       simulates, the canceller's extraction included (weytail/probes.py).
+     - LVS of the drawn canceller; loops bench; tests/test_probes.py. Result: LVS match, and the loop margins
+       are the same as with the probes in the product (71.5 deg for the canceller CMFB at typ before its
+       reference change).
+   * - F7
+     - Supply rejection, worst samples: the entries add in phase near 22 MHz, where the gain behind the
+       preamps peaks near 35 dB. Slow: integrator_a leads at -29 dB, made by its own 14 mV output offset
+       (nulled in a copy, 34.8 dB). Fast: a 42 mV canceller offset leads (nulled, 35.3 dB). Beneath both the
+       preamp pair gives -32 to -35 dB. With the gate filters tied and both offsets nulled, all 60 samples
+       read 35.2, 32.7 and 37.4 dB worst at typ, slow and fast, each led by the preamp pair.
+     - binding row (psrr)
+     - Only the canceller's common mode was changed here (T1). The preamp pair's own pickup and offset
+       servos for integrator_a and the canceller follow once the specification is built.
+     - psrr bench with 20 samples at every corner. Result: 23.9 dB worst (slow sample 11), 26.8 dB at typ and 25.6 dB at fast; pending with the diagnosis.
+   * - F8
+     - Tests picked a worst without unequal values in both orders (loops, start-up), the spread had no
+       known-answer test, and the Zin test used a flat reference.
+     - test strength
+     - Each added.
+     - tests/test_post.py. Result: each test fails when the pick, the sign or the band edge is broken in a
+       copy of the code (tried once for each).
+   * - T1
+     - The canceller's CMFB has a DC loop gain of only 3 to 3.7 and crosses over near 17 MHz, so its output
+       common mode followed vdd at -18 to -20 dB from 10 to 30 MHz. With resistive loads a higher DC gain is
+       not to be had.
+     - binding row (psrr), stability_cmfb
+     - vdd taken off what the loop copies: vref filtered to 1.2 MHz by 5.4 pF, the pc pole capacitor grown
+       to 7.4 pF so that the tail gate follows vdd.
+     - psrr bench (canceller_cm, a row of the project's own at -21 dB); loops bench. Result: -22.4, -22.5 and -21.8 dB at typ, slow and fast,
+       against -18.2 dB at typ before; CMFB margin 84 to 95 deg for the canceller.
+   * - F10
+     - The canceller pair kept 8 mV above saturation at ff, 85 C, 1.08 V, and its follower sinks 41 mV at
+       slow.
+     - margin (headroom)
+     - Output common mode lowered (vref 0.19 V), pair widened to 20/0.13 um, followers widened to 48/0.3 um.
+       The restorer pair's well went on a filtered vdd to keep its own margin at the lower input level.
+     - DC table (make dc-table). Result: 101 mV on the canceller pair and 101 mV on the restorer pair at
+       ff, 85 C, 1.08 V, 107 mV on the sinks at slow.

@@ -16,7 +16,10 @@ bias: constant-gm beta multiplier with rppd and start-up, 10 uA to every block
 ```
 
 Each block is one hand-written SPICE subcircuit in design/, with the reason for each size beside the
-device. The top cell channel (design/channel.spice) instantiates them with estimated wire loads.
+device. The top cell channel (design/channel.spice) instantiates them with estimated wire loads. The
+canceller with its trim array is drawn by one Magic script (layout/canceller.tcl) and every bench simulates
+its extraction. The channel has no logic: the trim pins are static levels decoded by one inverter per bit
+inside the canceller.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -28,27 +31,45 @@ device. The top cell channel (design/channel.spice) instantiates them with estim
 
 ## Results
 
-Figures from the signoff run of 2026-12-21, 20:27 UTC (`make test`), all on the schematic with estimated
-wire loads; no layout is drawn yet. Worst is over typ, slow and fast, and over 20 fixed-seed mismatch
-samples at each corner for supply rejection. doc/results.md has the whole table.
+Figures from the clean clone's `.ci/run` of 2026-12-22, 01:18 UTC (`make test`, which runs `signoff run` on both
+configurations). Every row simulates the canceller as its extraction (capacitance only) inside the channel,
+whose other blocks are schematics with estimated wire loads. Worst is over typ, slow and fast, and over 20
+fixed-seed mismatch samples at each corner for supply rejection. doc/results.md has the whole table.
 
 | Row | Limit | typ | Worst | Status |
 |---|---|---|---|---|
-| Peaking time at 25 fC, searched code | 7 to 12 ns | 9.64 ns | 11.57 ns (slow) | met |
-| Residual spread, 60 fC less 2 fC, code 4 | at most 1% | 0.0091% | 0.0091% (typ) | met |
-| Residual after trim at 25 fC | at most 2.5% | 0.047% | 0.91% (slow) | met |
-| ENC from .noise | at most 3000 e | 1766 e | 1920 e (fast) | met |
+| Peaking time at 25 fC, searched code | 7 to 12 ns | 9.53 ns | 11.25 ns (slow) | met |
+| Residual spread, 60 fC less 2 fC, code 4 (both configurations) | at most 1% | 0.0064% | 0.018% (slow) | met |
+| Residual after trim at 25 fC | at most 2.5% | 0.52% | 0.96% (slow) | met |
+| ENC from .noise | at most 3000 e | 1753 e | 1920 e (fast) | met |
 | Input impedance, 2 to 100 MHz | 225 to 375 ohm | 281 to 292 ohm | 281 to 313 ohm | met |
-| Supply rejection, 1 to 100 MHz, with mismatch | at least 35 dB | 67.0 dB without mismatch (1) | 23.2 dB (slow sample 11) | missed, pending |
+| Supply rejection, 1 to 100 MHz, with mismatch | at least 35 dB | 59.2 dB without mismatch (1) | 23.9 dB (slow sample 11) | missed, pending |
 | Power | at most 14 mW | 7.87 mW | | met |
-| Gain at 25 fC, code 4 | 2 to 6 mV/fC | 3.17 mV/fC | 2.47 mV/fC (fast) | met |
-| Phase margins: preamp, CMFB, restorer | at least 60 deg | | 104.7, 65.8, 65.2 deg | met |
-| Bias start-up after a 1 us ramp | at most 10 us | 0.99 us | 1.33 us (slow) | met |
+| Gain at 25 fC, code 4 | 2 to 6 mV/fC | 3.32 mV/fC | 2.91 mV/fC (fast) | met |
+| Phase margins: preamp, CMFB, restorer | at least 60 deg | | 104.7, 74.2, 65.5 deg (fast) | met |
+| Bias start-up after a 1 us ramp | at most 10 us | 0.99 us | 1.32 us (slow) | met |
+| Restorer zone (the project's row) | 7 to 28 mV | 11.7 mV | 7.8 to 16.6 mV | met |
+| Canceller output CM per volt of vdd, 10 to 30 MHz (the project's row) | at most -21 dB | -22.4 dB | -21.8 dB (fast) | met |
+| Canceller late tail at the searched code, typ (the project's row) | at most 0.15% | 0.054% (codes 0 and 7: 0.31 and 0.25%) | | met |
+| Searched code at slow and fast (the project's rows) | 0 and 7 | | 0 and 7 | met |
 | Model against transistors | at most 5% | | | not built, pending |
 
-(1) From `signoff sim signoff/weytail.toml psrr --corner typ --samples 0`, the same design without
-mismatch. The supply-rejection row is missed after four recorded attempts and stays on
-signoff/pending with its best figure; the model, the drawn core and the datasheet are not built yet.
+(1) From the psrr bench's own run without mismatch, printed beside the samples. With the canceller as a
+schematic this read 67.2 dB; the drawn canceller's small differences between its p and n sides lower it.
+The supply-rejection row is missed after four recorded attempts and stays on signoff/pending with its best
+figure and its diagnosis. The model and the datasheet are not built yet.
+
+Behind the restorer, the residual bench reads an undershoot of 30.9% (26.5% at slow, 35.0% at fast) of the peak at 2 fC, inside the
+baseline loop's linear zone, and 5.31 mV or 1.68 fC (3.97 to 7.66 mV over the corners) at 60 fC, where the transconductor slews. The loop's fitted in-zone
+time constant is 17.7 ns at typ, 24.6 ns at slow and 12.9 ns at fast.
+
+The drawn canceller occupies 37,385 um2 with 997 fF of extracted wiring capacitance
+(canceller.area_um2 and canceller.wiring_fF from `signoff run signoff/weytail_canceller.toml`, which ends
+SIGNOFF PASS with zero DRC errors and an LVS match). The channel holds about 197,000 um2 of cap_cmim, of
+which 115,000 um2 sit in the two preamps' gate filters and 14,600 um2 in the canceller
+(`python3 -m weytail.caparea`).
+
+![The drawn canceller (make layout-plot)](doc/plots/canceller_layout.png)
 
 ![25 fC hit at the three corners](doc/plots/pulse_corners.png)
 
@@ -66,15 +87,18 @@ build/records/. `make layout-gds` draws the canceller (build/layout/canceller.gd
 its DRC, LVS and extraction, and `make layout-plot` draws doc/plots/canceller_layout.png (doc/notes/layout.md).
 `make model` and `make datasheet` are not built yet and fail.
 
-The project needs, on the machine: ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, GNU make, Python 3
+The project needs, on the machine: ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Magic, KLayout's Python
+module (in $PYTHON_EXE, else python3), GNU make, Python 3
 with numpy, scipy, matplotlib and pytest (requirements.txt, from PyPI), and `signoff`, the sign-off tool
 that judges every figure against the specification's table. Only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. A run that ends `SIGNOFF OPEN` has every failing item on the list in
 signoff/pending, which CI prints.
 
-CI (.ci/run) installs the Python packages, runs `make test` and prints signoff/pending. On this 8-core machine a clean
-clone's .ci/run took 77 s on 2026-12-21, of which `make test` took 75 s; one 400 ns channel transient
-(the pulse bench) takes about 8 s on one thread. A 2-core machine should take about four times as long.
+CI (.ci/run) checks for the tools, installs the Python packages, runs `make test` and prints
+signoff/pending. On this 8-core machine a clean clone's .ci/run with an empty HOME took 328 s on
+2026-12-22, of which `make test` took 326 s (the spec check of signoff/weytail.toml 208 s). One 400 ns
+channel transient (the pulse bench) takes about 8 s on one thread, and signoff runs the corners and samples
+in parallel, so a 2-core machine should take about four times as long.
 
 ## Documents
 
@@ -82,3 +106,5 @@ clone's .ci/run took 77 s on 2026-12-21, of which `make test` took 75 s; one 400
 - doc/notes/: one note per block, with its design, block figures, operating point and design failures.
 - doc/dc_table.md: the channel's operating point at typ, slow and ff at 85 C and 1.08 V (generated).
 - doc/results.md: the specification's table from the last sign-off run (generated).
+- doc/notes/layout.md: the drawn canceller's floorplan, matching, sizes, checks and design failures.
+- doc/architecture_changes.md: where the channel departs from the plan, and why.
