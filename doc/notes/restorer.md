@@ -34,6 +34,8 @@ C_I sets the time constant. We tried four sizes at typ, each with `signoff sim s
 
 We kept 46 um. A longer time constant lowers the undershoot and the ENC, but the undershoot's recovery then sits under the 100 ns point, so the channel residual grows by about 0.7% of the peak per 12 ns of time constant at typ, and the fast and ffhot_low corners run 30 to 40% longer than typ. With 56 um the trimmed residual at those corners would come within about 1% of its 2.5% limit. A shorter time constant loses the loop's margin (53 deg at 34 um). Inside the zone the loop is a linear high-pass, so its mean output is zero and the baseline shift at rate depends on the time constant only through the hits that leave the zone. That figure needs the model's rate bench, which is not built yet, so the choice does not weigh it.
 
+In the channel, with the drawn canceller, the residual bench reads a fitted time constant of 17.7 ns at typ, 24.6 ns at slow and 12.9 ns at fast, with an undershoot at 2 fC of 30.9, 26.5 and 35.0% of the peak and at 60 fC of 5.31, 3.97 and 7.66 mV (clean clone's CI run of 2026-12-22, 01:18 UTC). The fit runs the other way over the corners from the loop crossovers of the restorer_loops deck in the table below, which drove the block alone at a fixed input level. That deck was removed with the probe sources, so the crossovers were not read again.
+
 Any slow servo added to the chain later must keep its time constant above about 130 us, so that its share of the canceller's late tail stays near 0.01% of the peak.
 
 ## Measured figures
