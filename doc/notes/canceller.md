@@ -109,7 +109,7 @@ What-if runs on copies of the channel's psrr deck at typ (canceller output CM pe
 | Tail at 60/0.3, 80/0.4 and 240/1.2 um with the filtered `vref` and 70 um `pc` cap (not kept) | -21.0, -21.6 and -19.7 dB, worst of the band | | |
 | `vref` filtered, 100 um square on `pc` (not kept, 15 pF) | -25.8 dB | -24.5 dB | -24.3 dB |
 
-With the filtered `vref` and the 70 um square, `psrr.canceller_cm_db` (the largest value from 10 to 30 MHz) reads -23.9 dB at typ, -23.8 dB at slow and -23.5 dB at fast (`signoff sim signoff/weytail.toml psrr --corner CORNER --samples 0`), and the CMFB phase margin rises to 85 to 95 deg (loops). The rest comes from the tail's own drain and overlap capacitance, which any PMOS source from vdd has. The project's row canceller_cm holds the figure at -21 dB. With the drawn canceller the clean clone's CI run of 2026-12-22, 01:18 UTC reads -22.4, -22.5 and -21.8 dB at typ, slow and fast. The extraction's tail-to-vdd wiring (8.4 fF) and the top-plate fringe of the `pc` and `pb` capacitors to the substrate (about 10 and 7 fF) account for the loss against the schematic (doc/notes/layout.md).
+With the filtered `vref` and the 70 um square, `psrr.canceller_cm_db` (the largest value from 10 to 30 MHz) reads -23.9 dB at typ, -23.8 dB at slow and -23.5 dB at fast (`signoff sim signoff/weytail.toml psrr --corner CORNER --samples 0`), and the CMFB phase margin rises to 85 to 95 deg (loops). The rest comes from the tail's own drain and overlap capacitance, which any PMOS source from vdd has. The project's row canceller_cm holds the figure at -21 dB. With the drawn canceller the clean clone's CI run of 2026-12-22, 01:18 UTC reads -22.4, -22.5 and -21.8 dB at typ, slow and fast. The extraction's largest couplings on these nodes are the tail-to-vdd wiring (8.4 fF) and the top-plate fringe of the `pc` and `pb` capacitors to the substrate (about 10 and 7 fF, doc/notes/layout.md). Which of them costs the 1.5 to 2 dB against the schematic was not separated.
 
 ## DC table
 
