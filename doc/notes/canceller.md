@@ -74,25 +74,29 @@ The window starts late because the pulse's shoulder 20 to 50 ns after the peak s
 
 The constant is fitted to all codes together. Each window is taken as A·exp(-t/τ) + B·exp(-t/T) + C, where τ is the network pole at code 4 scaled by (0.8 + 0.0571k)/1.0284, T is the integrators' tail that the zero cancels, and τ, T and C are shared while A and B belong to each code. The two time constants are searched on a grid (τ from 0.5 to 2 times 58.82 ns, T from 60 ns to 1 us and at least 1.25 times the slowest pole) with a linear least-squares fit at each point, then refined. A fit that ends on a bound is refused, because its constant is then set by the bound. We did not fit each code on its own as A·exp(-t/τ) + C. Over 150 ns a single record cannot tell the slow uncancelled tail from a constant, and at typ the constant so found moved from +0.18% at code 0 to -0.35% at code 7 with τ bounded to the network's range, and diverged at codes 0 to 2 with τ free. Refitting the records of the runs below gave τ = 56.6, 79.9 and 41.1 ns and T = 170, 208 and 164 ns at typ, slow and fast, with a fit residual under 0.5% of the tail.
 
-| Figure | typ | slow | fast |
-|---|---|---|---|
-| rms, code 0 | 0.319 % | 0.420 % | 0.922 % |
-| rms, code 1 | 0.227 % | 0.504 % | 0.869 % |
-| rms, code 2 | 0.127 % | 0.586 % | 0.804 % |
-| rms, code 3 | 0.043 % | 0.647 % | 0.747 % |
-| rms, code 4 | 0.057 % | 0.716 % | 0.672 % |
-| rms, code 5 | 0.131 % | 0.758 % | 0.616 % |
-| rms, code 6 | 0.209 % | 0.800 % | 0.550 % |
-| rms, code 7 | 0.274 % | 0.827 % | 0.493 % |
-| Code | 3 | 0 | 7 |
-| Tail at that code (`tail_pct`) | 0.043 % | 0.420 % | 0.493 % |
-| Constant at that code (`constant_pct`) | -0.055 % | -0.008 % | -0.121 % |
-| Channel residual (`residual_pct`) | 0.361 % | 0.921 % | 0.067 % |
-| Peaking time (`peak_ns`) | 9.72 ns | 11.62 ns | 7.91 ns |
+The table is from the clean clone's CI run of 2026-12-22, 01:18 UTC, with the canceller drawn and extracted. The first column of each corner is the first cut's schematic, from `signoff sim signoff/weytail.toml trim` at each corner before the canceller's level change.
+
+| Figure | typ | slow | fast | typ, first cut | slow, first cut | fast, first cut |
+|---|---|---|---|---|---|---|
+| rms, code 0 | 0.314 % | 0.402 % | 0.937 % | 0.319 % | 0.420 % | 0.922 % |
+| rms, code 1 | 0.228 % | 0.476 % | 0.887 % | 0.227 % | 0.504 % | 0.869 % |
+| rms, code 2 | 0.131 % | 0.552 % | 0.819 % | 0.127 % | 0.586 % | 0.804 % |
+| rms, code 3 | 0.054 % | 0.605 % | 0.764 % | 0.043 % | 0.647 % | 0.747 % |
+| rms, code 4 | 0.054 % | 0.674 % | 0.682 % | 0.057 % | 0.716 % | 0.672 % |
+| rms, code 5 | 0.121 % | 0.709 % | 0.627 % | 0.131 % | 0.758 % | 0.616 % |
+| rms, code 6 | 0.195 % | 0.746 % | 0.560 % | 0.209 % | 0.800 % | 0.550 % |
+| rms, code 7 | 0.254 % | 0.767 % | 0.504 % | 0.274 % | 0.827 % | 0.493 % |
+| Code | 4 | 0 | 7 | 3 | 0 | 7 |
+| Tail at that code (`tail_pct`) | 0.054 % | 0.402 % | 0.504 % | 0.043 % | 0.420 % | 0.493 % |
+| Constant at that code (`constant_pct`) | -0.060 % | -0.014 % | -0.123 % | -0.055 % | -0.008 % | -0.121 % |
+| Channel residual (`residual_pct`) | 0.522 % | 0.962 % | 0.023 % | 0.361 % | 0.921 % | 0.067 % |
+| Peaking time (`peak_ns`) | 9.53 ns | 11.25 ns | 7.94 ns | 9.72 ns | 11.62 ns | 7.91 ns |
+
+make crossings gives code 7 at ff, 85 C, 1.08 V and at ss, -40 C, 1.08 V with best-case passives, and code 1 at ff, 85 C, 1.32 V with worst-case passives, where hot and slow passives bring R·C back inside the range and the search finds an interior null (tail 0.038% there, doc/notes/channel.md).
 
 At slow and fast the search ends at the end of the range (code 0 and code 7). The kit's rhigh moves by -34% to +45% over the corners while the trim covers ±20%, so the zero cannot reach the integrators' tail there and the rms falls steadily toward the end code.
 
-At typ codes 3 and 4 are close. They swap when the constant passes about -0.06%, and fitting the same typ records over 150 to 250 ns and 150 to 390 ns gave -0.038% and -0.066%, so the typ pick depends on the window's end.
+At typ codes 3 and 4 are close (0.0539 and 0.0537% in the CI run, which picked code 4). They swap when the constant passes about -0.06%, and fitting the same typ records over 150 to 250 ns and 150 to 390 ns gave -0.038% and -0.066%, so the typ pick depends on the window's end.
 
 ## Output common mode against vdd
 
