@@ -74,7 +74,7 @@ The window starts late because the pulse's shoulder 20 to 50 ns after the peak s
 
 The constant is fitted to all codes together. Each window is taken as A·exp(-t/τ) + B·exp(-t/T) + C, where τ is the network pole at code 4 scaled by (0.8 + 0.0571k)/1.0284, T is the integrators' tail that the zero cancels, and τ, T and C are shared while A and B belong to each code. The two time constants are searched on a grid (τ from 0.5 to 2 times 58.82 ns, T from 60 ns to 1 us and at least 1.25 times the slowest pole) with a linear least-squares fit at each point, then refined. A fit that ends on a bound is refused, because its constant is then set by the bound. We did not fit each code on its own as A·exp(-t/τ) + C. Over 150 ns a single record cannot tell the slow uncancelled tail from a constant, and at typ the constant so found moved from +0.18% at code 0 to -0.35% at code 7 with τ bounded to the network's range, and diverged at codes 0 to 2 with τ free. Refitting the records of the runs below gave τ = 56.6, 79.9 and 41.1 ns and T = 170, 208 and 164 ns at typ, slow and fast, with a fit residual under 0.5% of the tail.
 
-The table is from the clean clone's CI run of 2026-12-22, 01:18 UTC, with the canceller drawn and extracted. The first column of each corner is the first cut's schematic, from `signoff sim signoff/weytail.toml trim` at each corner before the canceller's level change.
+The table is from the clean clone's CI run of 2026-12-22, 01:18 UTC, with the canceller drawn and extracted. The last three columns are the first cut with the schematic canceller, from `signoff sim signoff/weytail.toml trim` at each corner before the canceller's level change.
 
 | Figure | typ | slow | fast | typ, first cut | slow, first cut | fast, first cut |
 |---|---|---|---|---|---|---|
