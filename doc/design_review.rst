@@ -69,7 +69,7 @@ the run's result.
        longer poles push slow past 12 ns.
      - binding row peak_time
      - Shaping poles of 2.15 ns, peaking time read at the searched code, at most 0.5 ns of parasitic delay.
-     - trim bench at every corner. Result: 7.94 to 11.25 ns with the canceller extracted; 8.07 to 11.23 ns at the
+     - trim bench at every corner. Result: 7.94 to 11.25 ns with the canceller extracted; 7.99 to 11.13 ns at the
        crossings (make crossings).
    * - R8
      - Straw ladders without a DC path make the operating point fail and fall back to a pseudo-transient,
@@ -186,7 +186,7 @@ another run, with the canceller extracted.
        one fit of every code's window to its own network decay, a shared slower tail and the constant.
      - trim bench, which prints every code's rms; tests/test_trim.py with synthetic pulses that carry a
        shoulder, a constant and a tail of known null, in both orders of the codes, and a missing and a
-       garbled record. Result: code 4, 0 and 7 at typ, slow and fast; codes 7, 7 and 1 at the three
+       garbled record. Result: code 4, 0 and 7 at typ, slow and fast; codes 7, 7 and 0 at the three
        crossings (make crossings).
    * - F2
      - No row saw a mis-set canceller: the spread cannot see a linear error, and the trimmed residual is

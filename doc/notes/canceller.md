@@ -92,7 +92,7 @@ The table is from the clean clone's CI run of 2026-12-22, 01:18 UTC, with the ca
 | Channel residual (`residual_pct`) | 0.522 % | 0.962 % | 0.023 % | 0.361 % | 0.921 % | 0.067 % |
 | Peaking time (`peak_ns`) | 9.53 ns | 11.25 ns | 7.94 ns | 9.72 ns | 11.62 ns | 7.91 ns |
 
-make crossings gives code 7 at ff, 85 C, 1.08 V and at ss, -40 C, 1.08 V with best-case passives, and code 1 at ff, 85 C, 1.32 V with worst-case passives, where hot and slow passives bring R·C back inside the range and the search finds an interior null (tail 0.038% there, doc/notes/channel.md).
+make crossings gives code 7 at ff, 85 C, 1.08 V and at ss, -40 C, 1.08 V with best-case passives, and code 0 at ff, 85 C, 1.32 V with worst-case passives, where hot and slow passives bring R·C back near the range's lower end and the null lies between codes 0 and 1 (tail 0.044% at code 0 and 0.055% at code 1, doc/notes/channel.md).
 
 At slow and fast the search ends at the end of the range (code 0 and code 7). The kit's rhigh moves by -34% to +45% over the corners while the trim covers ±20%, so the zero cannot reach the integrators' tail there and the rms falls steadily toward the end code.
 

@@ -23,6 +23,22 @@ shoulder, and the circuit's share is 0.33 points and 0.74 ns of peaking time. Th
 integrator note. At slow and fast the ideal chains keep their typ values, because they do not follow the
 corner, so the comparison is read at typ.
 
+## Crossings
+
+`make crossings` runs the short benches at the crossings of the specification's ranges, with the canceller extracted, after every change of this round (2026-12-22, after the CI run of 01:18 UTC). Each figure is the bench's own print.
+
+| Figure | ff, 85 C, 1.08 V | ss, -40 C, 1.08 V, best-case passives | ff, 85 C, 1.32 V, worst-case passives |
+|---|---|---|---|
+| Gain at 25 fC, code 4 (pulse) | 2.14 mV/fC | 2.70 mV/fC | 3.82 mV/fC |
+| Peaking time at the searched code (trim) | 8.07 ns | 7.99 ns | 11.13 ns |
+| Searched code, tail at that code | 7, 0.53% | 7, 0.081% | 0, 0.044% |
+| Channel residual at that code | 0.12% | 0.25% | 0.53% |
+| Zin, 2 to 100 MHz | 315 to 335 ohm | 267 to 272 ohm | 325 to 341 ohm |
+| Least phase margin: preamp, CMFB, restorer | 104.9, 80.5, 69.0 deg | 107.3, 73.6, 64.7 deg | 108.8, 79.0, 69.7 deg |
+| Bias start-up after a 1 us ramp | 1.19 us | 1.15 us | 1.06 us |
+
+Every row's limit holds at all three. The trim search converges at every code at each crossing, including code 6 at ss, -40 C with best-case passives, which failed in the first cut.
+
 ## Design failures
 
 - The first channel cut gave 1.62 mV/fC at typ (pulse bench in plain ngspice), below the 2 mV/fC floor.
