@@ -37,7 +37,7 @@ corner, so the comparison is read at typ.
 | Least phase margin: preamp, CMFB, restorer | 104.9, 80.5, 69.0 deg | 107.3, 73.6, 64.7 deg | 108.8, 79.0, 69.7 deg |
 | Bias start-up after a 1 us ramp | 1.19 us | 1.15 us | 1.06 us |
 
-Every row's limit holds at all three. The trim search converges at every code at each crossing, including code 6 at ss, -40 C with best-case passives, which failed in the first cut.
+Every limit that these benches measure holds at all three. The trim search converges at every code at each crossing, including code 6 at ss, -40 C with best-case passives, which failed in the first cut.
 
 ## Design failures
 
