@@ -252,20 +252,22 @@ def integrated_rms(frequency, density):
 
 # SMALL SIGNAL
 
-def least_db(frequency, ratio, low, high):
-    """Least 20 log10 |ratio| between low and high."""
+def band_db(frequency, ratio, low, high):
+    """20 log10 |ratio| at the points from low to high."""
     band = (frequency >= low) & (frequency <= high)
     if not np.any(band):
         raise MeasurementError(f"no points from {low:g} to {high:g} Hz")
-    return float(np.min(20 * np.log10(np.abs(ratio[band]))))
+    return 20 * np.log10(np.abs(ratio[band]))
+
+
+def least_db(frequency, ratio, low, high):
+    """Least 20 log10 |ratio| between low and high."""
+    return float(np.min(band_db(frequency, ratio, low, high)))
 
 
 def largest_db(frequency, ratio, low, high):
     """Largest 20 log10 |ratio| between low and high."""
-    band = (frequency >= low) & (frequency <= high)
-    if not np.any(band):
-        raise MeasurementError(f"no points from {low:g} to {high:g} Hz")
-    return float(np.max(20 * np.log10(np.abs(ratio[band]))))
+    return float(np.max(band_db(frequency, ratio, low, high)))
 
 
 def phase_margin_deg(frequency, loop_gain):
