@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import dctable, probes
+from . import dctable, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZE = re.compile(r"^([0-9.]+)u$")
@@ -16,20 +16,16 @@ SIZE = re.compile(r"^([0-9.]+)u$")
 def cell_area(text):
     """um2 of cap_cmim in one netlist's cells, by cell name."""
     areas = {}
-    cell = None
-    for line in probes.logical_lines(text):
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            cell = words[1]
-            areas[cell] = 0.0
-        elif words[0].lower() == ".ends":
-            cell = None
-        elif cell and "cap_cmim" in words:
+    for cell, lines in netlist.cells(text).items():
+        areas[cell] = 0.0
+        for words in lines:
+            if "cap_cmim" not in words:
+                continue
             sizes = dict(word.split("=", 1) for word in words if "=" in word)
             try:
                 width, length = (float(SIZE.match(sizes[key])[1]) for key in ("w", "l"))
             except (KeyError, TypeError):
-                raise ValueError(f"{cell}: cap_cmim without w and l in um: {line}") from None
+                raise ValueError(f"{cell}: cap_cmim without w and l in um: {' '.join(words)}") from None
             areas[cell] += width * length
     return areas
 

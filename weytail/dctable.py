@@ -11,7 +11,7 @@ import re
 import sys
 from pathlib import Path
 
-from . import command, probes
+from . import command, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 INSTANCE = re.compile(r"^(x\S+)\s+(.*\S)\s*$", re.IGNORECASE)
@@ -28,26 +28,17 @@ def instances(root=ROOT):
     return found
 
 
-def devices(netlist, root=ROOT):
+def devices(text, root=ROOT):
     """(instance path, model) of every MOS device in the channel, from the netlist that is simulated.
 
     The cells come from signoff's netlist rather than from design/, because a drawn cell is simulated
     as its extraction, whose devices are renumbered.
     """
     cells = {}
-    cell = None
-    for line in probes.logical_lines(netlist):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            cell = words[1].lower()
-            cells[cell] = []
-        elif keyword == ".ends":
-            cell = None
-        elif cell and not keyword.startswith(".") and keyword[0] in "xm":
-            model = probes.nodes_and_rest(words)[1][0].lower()
-            if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
-                cells[cell].append((keyword, model))
+    for cell, lines in netlist.cells(text).items():
+        models = [(words[0].lower(), netlist.nodes_and_rest(words)[1][0].lower()) for words in lines
+                  if words[0][0].lower() in "xm"]
+        cells[cell.lower()] = [(name, model) for name, model in models if model in ("sg13_lv_nmos", "sg13_lv_pmos")]
     found = []
     for instance, cell, _ in instances(root):
         if cell.lower() not in cells:

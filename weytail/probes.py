@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+from .netlist import logical_lines, nodes_and_rest
+
 
 class ProbeError(ValueError):
     """A netlist in which a probe cannot be placed as asked."""
@@ -31,29 +33,6 @@ PROBES = (
     Probe("restorer", "outp", "bp", "blr_p", gates=True),
     Probe("restorer", "outn", "bn", "blr_n", gates=True),
 )
-
-
-# NETLIST
-
-def logical_lines(text):
-    """Netlist lines with '+' continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip() if not raw.lstrip().startswith("*") else ""
-        if not line.strip():
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
-def nodes_and_rest(words):
-    """Split an instance's words after its name into nodes and the model with its parameters."""
-    parameters = [index for index, word in enumerate(words) if "=" in word]
-    end = parameters[0] if parameters else len(words)
-    return words[1:end - 1], words[end - 1:]
 
 
 def is_mos(words):
