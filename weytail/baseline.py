@@ -61,9 +61,12 @@ def loop_time_constant(time, source, output, start, span=FIT_SPAN):
     if height == 0 or not np.any(drive):
         raise measure.MeasurementError("no pulse")
 
+    def model(tau, pole):
+        shaped = _sections(drive, tau, pole, GRID)
+        return float(np.dot(shaped, target) / np.dot(shaped, shaped)), shaped
+
     def error(parameters):
-        shaped = _sections(drive, np.exp(parameters[0]), np.exp(parameters[1]), GRID)
-        gain = float(np.dot(shaped, target) / np.dot(shaped, shaped))
+        gain, shaped = model(*np.exp(parameters))
         return (gain * shaped - target) / height
 
     guess = np.log([20e-9, 2e-9])
@@ -72,7 +75,6 @@ def loop_time_constant(time, source, output, start, span=FIT_SPAN):
     if not fit.success:
         raise measure.MeasurementError(f"time-constant fit failed: {fit.message}")
     tau, pole = np.exp(fit.x)
-    shaped = _sections(drive, tau, pole, GRID)
-    gain = float(np.dot(shaped, target) / np.dot(shaped, shaped))
+    gain, _ = model(tau, pole)
     misfit = float(np.sqrt(np.mean(fit.fun ** 2)))
     return float(tau), float(pole), gain, misfit
