@@ -62,6 +62,7 @@ Every limit that these benches measure holds at all three. The trim search conve
   code 6 in the first cut, with every stepping method failing. It converges at every code since the
   canceller's level change (see Crossings), which points at the canceller's low follower and network
   levels of the first cut, but the failing case was not traced further.
+- The hit's 0.1 ns delta was a rectangle of u() steps in a behavioural source, which sets no breakpoints, so the charge that got in followed the time step (79.35 mV at 25 fC with a 50 ps step, 78.52 mV at 10 ps). Fix: the delta in a PWL source with 1 ps edges (82.45 and 82.33 mV at typ in the pulse and pulse_fine benches before the canceller was drawn, schematic).
 - Supply rejection with mismatch was 16 dB at first against 35 dB. Four attempts (recorded in
   signoff/pending and in the block notes) brought it to 23.2 dB. Not fixed.
 
