@@ -180,3 +180,22 @@ def test_post_pulse_prints_the_gain(tmp_path, time, capsys):
     assert float(printed["gain_mv_fc"]) == pytest.approx(2.0, rel=2e-3)
     assert float(printed["peak_ns"]) == pytest.approx(9.0, abs=0.02)
 
+
+# POWER-UP
+
+@pytest.mark.parametrize("error", [0.3, -0.3])
+def test_band_exit_of_an_exponential(error):
+    time = np.linspace(0, 200e-6, 4001)
+    value = 0.7 + error * np.exp(-time / 20e-6)
+    assert measure.band_exit(time, value, 0.7, 1e-3, 50e-6) == pytest.approx(20e-6 * math.log(300), rel=1e-3)
+
+
+def test_band_exit_of_a_trace_that_never_leaves():
+    time = np.linspace(0, 200e-6, 4001)
+    assert measure.band_exit(time, np.full_like(time, 0.7004), 0.7, 1e-3, 50e-6) == 0
+
+
+def test_band_exit_refuses_a_trace_outside_at_the_end():
+    time = np.linspace(0, 200e-6, 4001)
+    with pytest.raises(measure.MeasurementError, match="not settled"):
+        measure.band_exit(time, 0.7 - 0.3 * np.exp(-time / 100e-6), 0.7, 1e-3, 50e-6)

@@ -1,4 +1,6 @@
 import math
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,6 +8,7 @@ import pytest
 from weytail import baseline, measure, post
 
 START = 20e-9
+CASES = Path(__file__).parent / "cases"
 
 
 def write_record(path, scale_name, scale, **columns):
@@ -176,3 +179,82 @@ def test_zin_fails_with_too_few_points_in_band(tmp_path):
     frequency = np.array([1e6, 3e6, 10e6, 30e6, 200e6])
     write_record(tmp_path / "zin.dat", "frequency", frequency, zmag=np.full(5, 300.0))
     assert post.main(["zin", "--dir", str(tmp_path)]) != 0
+
+
+# POWER-UP
+
+POWERUP_TIME = np.arange(1, 8001) * 50e-9
+WORKING = {"cm": 0.5, "diff": 1e-4, "gate": 0.73}
+
+
+def write_powerup(folder, taus, errors=None, log=CASES / "powerup_run.log", time=POWERUP_TIME):
+    errors = errors or {"cm": -0.5, "diff": 2e-3, "gate": -0.6}
+    traces = {trace: WORKING[trace] + errors[trace] * np.exp(-time / taus[trace]) for trace in WORKING}
+    workings = {f"{trace}_working": np.full_like(time, WORKING[trace]) for trace in WORKING}
+    write_record(folder / "powerup.dat", "time", time, **traces, **workings)
+    if log:
+        shutil.copy(log, folder / "run.log")
+
+
+@pytest.mark.parametrize("cm_tau, gate_tau", [(2e-6, 20e-6), (20e-6, 2e-6)])
+def test_powerup_settling_of_known_exponentials(tmp_path, capsys, cm_tau, gate_tau):
+    write_powerup(tmp_path, {"cm": cm_tau, "diff": 0.5e-6, "gate": gate_tau})
+    assert post.main(["powerup", "--dir", str(tmp_path)]) == 0
+    printed = figures(capsys)
+    assert printed["cm_settle_us"] == pytest.approx(1e6 * cm_tau * math.log(500), rel=1e-3)
+    assert printed["diff_settle_us"] == pytest.approx(0.5 * math.log(2), rel=1e-3)
+    assert printed["gate_settle_us"] == pytest.approx(1e6 * gate_tau * math.log(600), rel=1e-3)
+    assert printed["cm_final_v"] == pytest.approx(0.5)
+    assert printed["diff_final_mv"] == pytest.approx(0.1)
+    assert printed["gate_final_v"] == pytest.approx(0.73)
+
+
+def test_powerup_takes_the_last_exit(tmp_path, capsys):
+    # A triangle of 5 mV from 150 to 152 us on a settled gate falls back inside 1 mV at 151.8 us.
+    write_powerup(tmp_path, {"cm": 1e-6, "diff": 1e-6, "gate": 1e-6})
+    record = measure.read_table(tmp_path / "powerup.dat")
+    bump = 5e-3 * np.clip(1 - np.abs(POWERUP_TIME - 151e-6) / 1e-6, 0, None)
+    write_record(tmp_path / "powerup.dat", "time", POWERUP_TIME,
+                 **{name: values for name, values in record.items() if name != "time"} | {"gate": record["gate"] + bump})
+    assert post.main(["powerup", "--dir", str(tmp_path)]) == 0
+    assert figures(capsys)["gate_settle_us"] == pytest.approx(151.8, abs=1e-3)
+
+
+def test_powerup_fails_on_a_trace_outside_the_band_at_the_end(tmp_path, capsys):
+    write_powerup(tmp_path, {"cm": 1e-6, "diff": 1e-6, "gate": 200e-6})
+    assert post.main(["powerup", "--dir", str(tmp_path)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "gate" in captured.err and "has not settled" in captured.err
+
+
+def test_powerup_fails_on_a_trace_that_settles_too_late_to_be_seen(tmp_path, capsys):
+    # Inside 1 mV at 60 ln(600) = 384 us, 16 us before the end and under the 50 us hold.
+    write_powerup(tmp_path, {"cm": 1e-6, "diff": 1e-6, "gate": 60e-6})
+    assert post.main(["powerup", "--dir", str(tmp_path)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "gate" in captured.err and "hold" in captured.err
+
+
+def test_powerup_fails_on_a_missing_record(tmp_path):
+    shutil.copy(CASES / "powerup_run.log", tmp_path / "run.log")
+    assert post.main(["powerup", "--dir", str(tmp_path)]) != 0
+
+
+def test_powerup_fails_on_a_garbled_record(tmp_path):
+    shutil.copy(CASES / "powerup_run.log", tmp_path / "run.log")
+    shutil.copy(CASES / "garbled_powerup.dat", tmp_path / "powerup.dat")
+    assert post.main(["powerup", "--dir", str(tmp_path)]) != 0
+
+
+def test_powerup_fails_without_a_log(tmp_path):
+    write_powerup(tmp_path, {"cm": 1e-6, "diff": 1e-6, "gate": 20e-6}, log=None)
+    assert post.main(["powerup", "--dir", str(tmp_path)]) != 0
+
+
+def test_powerup_fails_on_a_transient_operating_point(tmp_path):
+    write_powerup(tmp_path, {"cm": 1e-6, "diff": 1e-6, "gate": 20e-6})
+    with open(tmp_path / "run.log", "a") as log:
+        log.write("Note: Transient op started\nNote: Transient op finished successfully\n")
+    assert post.main(["powerup", "--dir", str(tmp_path)]) != 0

@@ -306,3 +306,32 @@ def settling_time(time, level, target, tolerance=0.02, floor=10e-3):
     if last == len(time) - 1:
         return float(time[-1]), False
     return float(time[last + 1]), True
+
+
+# POWER-UP
+
+def band_exit(time, value, target, band, hold):
+    """Time at which a trace last leaves the band target +- band, interpolated between samples.
+
+    A trace that ends outside the band, or has been back inside it for less than hold at the end of the
+    record, has not settled and is refused.
+    """
+    _check_time(time)
+    if not band > 0:
+        raise MeasurementError(f"band {band}")
+    error = value - target
+    outside = np.nonzero(np.abs(error) > band)[0]
+    if len(outside) == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasurementError(f"{1e3 * error[-1]:+.3g} mV off its working value {target:.6g} V at the end "
+                               f"of the record ({1e6 * time[-1]:.4g} us), so it has not settled")
+    side = math.copysign(band, error[last])
+    fraction = (side - error[last]) / (error[last + 1] - error[last])
+    leaves = float(time[last] + fraction * (time[last + 1] - time[last]))
+    if time[-1] - leaves < hold:
+        raise MeasurementError(f"back inside the band at {1e6 * leaves:.4g} us, {1e6 * (time[-1] - leaves):.3g} us "
+                               f"before the end of the record, under the {1e6 * hold:.3g} us hold, "
+                               f"so its settling is not seen")
+    return leaves

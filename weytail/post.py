@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import baseline, measure
+from . import baseline, logscan, measure
 from . import loops as loop_gain
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -126,6 +126,34 @@ def startup(args):
     show("settle_us", 1e6 * worst)
 
 
+# Power-up traces, each with the figure of its final value and that figure's scale
+POWERUP_TRACES = {"cm": ("cm_final_v", 1.0), "diff": ("diff_final_mv", 1e3), "gate": ("gate_final_v", 1.0)}
+
+
+def powerup(args):
+    # The working values come from the deck's operating point, so one that fell back to a transient is refused.
+    log = Path(args.dir) / "run.log"
+    if not log.is_file():
+        raise measure.MeasurementError(f"{log}: no such file")
+    found, _ = logscan.scan(log.read_text(errors="replace").splitlines())
+    if found:
+        raise measure.MeasurementError(f"{log} shows a hazard: {found[0]}")
+
+    record = table(args.dir, "powerup.dat")
+    figures = []
+    for trace, (final, scale) in POWERUP_TRACES.items():
+        working = measure.column(record, f"{trace}_working")
+        if np.ptp(working) != 0:
+            raise measure.MeasurementError(f"powerup.dat: {trace}_working is not one value")
+        try:
+            settle = measure.band_exit(record["time"], measure.column(record, trace), working[0], args.band, args.hold)
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"{trace}: {error}") from None
+        figures += [(f"{trace}_settle_us", 1e6 * settle), (final, scale * working[0])]
+    for name, value in figures:
+        show(name, value)
+
+
 # Each loop: record stem, whether the probe source's plus terminal faces the drive side, and whether the
 # current probe sits on the loop input side. Every current probe runs from its node to vss.
 LOOPS = {
@@ -151,7 +179,7 @@ def loops(args):
 
 
 BENCHES = {"pulse": pulse, "residual": residual, "noise": noise, "zin": zin, "psrr": psrr, "power": power,
-           "startup": startup, "loops": loops}
+           "startup": startup, "loops": loops, "powerup": powerup}
 
 
 def main(argv=None):
@@ -164,6 +192,8 @@ def main(argv=None):
     parser.add_argument("--records", nargs="+", default=["startup_fast.dat", "startup_slow.dat"])
     parser.add_argument("--tolerance", type=float, default=0.02)
     parser.add_argument("--floor", type=quantity, default=10e-3, help="startup: least working level across the core resistor")
+    parser.add_argument("--band", type=quantity, default=1e-3, help="powerup: half-width of the settling band")
+    parser.add_argument("--hold", type=quantity, default=50e-6, help="powerup: least time inside the band at the end")
     args = parser.parse_args(argv)
     try:
         BENCHES[args.bench](args)
