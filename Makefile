@@ -11,7 +11,7 @@ else
 SIM_CORNERS := $(CORNER)
 endif
 
-.PHONY: sim test pytest signoff logs results plots crossings dc-table review layout layout-gds layout-plot model datasheet clean
+.PHONY: sim test pytest signoff logs results plots crossings powerup dc-table review layout layout-gds layout-plot model datasheet clean
 
 # CHANNEL AT 25 FC
 sim:
@@ -61,6 +61,15 @@ crossings:
 	@for corner in $(CROSSING_CORNERS); do for bench in pulse zin loops startup trim dc; do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner 2>&1 | tee -a $(RECORDS)/crossings.txt; \
 	done; done
+
+# A failed corner still leaves its lines in the log, and the target fails once both corners have run.
+powerup: SHELL := /bin/bash
+powerup:
+	@mkdir -p $(RECORDS); rm -f $(RECORDS)/powerup.txt $(RECORDS)/powerup_*.dat
+	@set -o pipefail; failed=0; for corner in typ slow; do \
+	  signoff sim benches/records.toml powerup --corner $$corner 2>&1 | tee -a $(RECORDS)/powerup.txt || failed=1; \
+	  cp build/signoff/records.sim.powerup/spec/powerup/$$corner/powerup.dat $(RECORDS)/powerup_$$corner.dat || failed=1; \
+	done; exit $$failed
 
 dc-table:
 	@mkdir -p $(RECORDS)
