@@ -39,6 +39,45 @@ corner, so the comparison is read at typ.
 
 Every limit that these benches measure holds at all three. The trim search converges at every code at each crossing, including code 6 at ss, -40 C with best-case passives, which failed in the first cut.
 
+## Power-up
+
+benches/powerup.sp ramps the supply from zero to vdd in 1 us, at code 4 and with no hit, and records
+400 us from the start of the ramp. An operating point taken before the transient gives each trace its
+working value. The deck records the output common mode, the differential output and integrator_a's gate
+common mode, (gp + gn)/2, which reaches its bias only through the 5.8 Mohm coupling resistors. The post
+(`python3 -m weytail.post powerup`) gives the time after the start of the ramp at which each trace last
+leaves a 1 mV band around its working value. A trace that is outside the band at the end of the record,
+or has been back inside for less than 50 us, fails the bench, and so does an ngspice log that shows a
+transient operating point. The canceller is simulated as its extraction. `make powerup` runs the bench at
+typ and slow through benches/records.toml, outside CI, and keeps the records under build/records/.
+
+The figures below come from `make powerup` of 2026-12-22, started at 02:08 UTC. Each corner took about
+20 s of simulation, and the whole target 42 s. Neither log shows a transient operating point.
+
+| Figure | typ | slow |
+|---|---|---|
+| Output common mode inside 1 mV | 2.51 us | 3.52 us |
+| Differential output inside 1 mV | 1.02 us | 1.15 us |
+| integrator_a gate common mode inside 1 mV | 119.5 us | 188.5 us |
+| Output common mode, working value | 0.5014 V | 0.5156 V |
+| Differential output, working value | 0.107 mV | 0.080 mV |
+| integrator_a gate common mode, working value | 0.7309 V | 0.6772 V |
+
+The outputs are inside their band about 3 us after the ramp, while integrator_a's gates are still
+0.6 V below their bias. The canceller and restorer set the output common mode, and the two halves match
+in this run without mismatch, so the outputs do not show the state of the stages ahead of them. The
+output figures are therefore not the channel's settling time.
+
+The gates stay low for the first microseconds, until the preamp outputs come up and lift them through
+the coupling capacitors. A probe run of the same deck at typ that also saved the preamp outputs (not kept
+as a bench) showed them rising about 7 us after the ramp. From there the gate error decays with the
+coupling time constant. A straight-line fit to the logarithm of the recorded gate error between 30 and
+3 mV gives 18.9 us at typ and 30.0 us at slow, so slow lies slightly beyond the 10 to 28 us of case C4 in
+the Design review, and its gates need 188 us to come within 1 mV instead of the 120 us estimated there.
+
+How large a gate error the pulse tolerates was not simulated. Hits at set times after the ramp would
+give the time from which the channel's gain and shape are within their limits.
+
 ## Design failures
 
 - The first channel cut gave 1.62 mV/fC at typ (pulse bench in plain ngspice), below the 2 mV/fC floor.
@@ -63,6 +102,8 @@ Every limit that these benches measure holds at all three. The trim search conve
   canceller's level change (see Crossings), which points at the canceller's low follower and network
   levels of the first cut, but the failing case was not traced further.
 - The hit's 0.1 ns delta was a rectangle of u() steps in a behavioural source, which sets no breakpoints, so the charge that got in followed the time step (79.35 mV at 25 fC with a 50 ps step, 78.52 mV at 10 ps). Fix: the delta in a PWL source with 1 ps edges (82.45 and 82.33 mV at typ in the pulse and pulse_fine benches before the canceller was drawn, schematic).
+- The first power-up deck recorded only the outputs and read 2.5 us at typ, although integrator_a's
+  gates were still far from their bias (see Power-up). Fix: the deck records the gate common mode as well.
 - Supply rejection with mismatch was 16 dB at first against 35 dB. Four attempts (recorded in
   signoff/pending and in the block notes) brought it to 23.2 dB. Not fixed.
 
@@ -71,3 +112,7 @@ Every limit that these benches measure holds at all three. The trim search conve
 - The canceller adds 1.36 points of the shoulder and 0.40 ns of peaking time at its output (shape_ideal,
   typ), of which 0.38 points and 0.10 ns follow from its code-4 zero, pole and pair pole. The rest is in the
   transistor canceller and is not changed yet.
+- integrator_a's gates come within 1 mV of their bias 120 us after power-up at typ and 188 us at slow
+  (Power-up). Cause: the 5.8 Mohm coupling resistors with a time constant of 30 us at slow, and gates
+  that start 0.6 V low because they rise only when the preamp outputs come up. The precharge across each
+  coupling resistor during start-up that the Design review suggests is not built.
