@@ -14,7 +14,8 @@ class Probe:
     """A 0 V source from net to split and a 0 A source from the probe's plus node to vss.
 
     The devices that move to split are either named, or every MOS whose gate is on net (gates=True).
-    plus_is_split puts the voltage source's plus terminal on split rather than on net.
+    plus_is_split puts the voltage source's plus terminal on split rather than on net. voltage replaces the
+    source's 0 V, for a probe that drives as well.
     """
     cell: str
     net: str
@@ -23,6 +24,7 @@ class Probe:
     devices: tuple = ()
     gates: bool = False
     plus_is_split: bool = False
+    voltage: str = "0"
 
 
 PROBES = (
@@ -57,7 +59,7 @@ def insert(text, probes=PROBES):
             for probe in probes:
                 if probe.cell == cell:
                     plus, minus = (probe.split, probe.net) if probe.plus_is_split else (probe.net, probe.split)
-                    output.append(f"Vprobe_{probe.name} {plus} {minus} 0 ac 0")
+                    output.append(f"Vprobe_{probe.name} {plus} {minus} {probe.voltage} ac 0")
                     output.append(f"Iprobe_{probe.name} {plus} vss 0 ac 0")
             cell = None
             output.append(line)

@@ -79,6 +79,23 @@ def search(folder, codes, start=HIT_START):
     return Search(rms, chosen, residual, peak_time, rms[chosen], 100 * constant / windows[chosen][2])
 
 
+def simulate(folder, header, netlist, root, vdd, codes):
+    """Run the channel at every code in folder and search; raise MeasurementError when ngspice fails."""
+    record(folder, header, netlist, root, vdd, codes)
+    return search(folder, codes)
+
+
+def record(folder, header, netlist, root, vdd, codes):
+    """Write trim_<code>.dat for every code in folder; raise MeasurementError when ngspice fails."""
+    folder = Path(folder)
+    deck = folder / "trim.sp"
+    deck.write_text(DECK.format(charge=CHARGE, start=f"{HIT_START * 1e9:g}n", header=Path(header).resolve(),
+                                netlist=Path(netlist).resolve(), root=Path(root).resolve(), runs=runs(codes, vdd)))
+    _, failed = command.ngspice(folder, deck.name, "trim.log")
+    if failed:
+        raise measure.MeasurementError(f"ngspice failed: {failed[:3]}; see {folder / 'trim.log'}")
+
+
 def main(argv=None):
     parser = command.parser("weytail.trim")
     parser.add_argument("--codes", type=int, nargs="+", default=list(range(8)))
@@ -91,17 +108,8 @@ def main(argv=None):
     if problem:
         print(f"weytail.trim: {problem}", file=sys.stderr)
         return 2
-    folder = Path(args.dir)
-    deck = folder / "trim.sp"
-    deck.write_text(DECK.format(charge=CHARGE, start=f"{HIT_START * 1e9:g}n", header=Path(args.header).resolve(),
-                                netlist=Path(args.netlist).resolve(), root=Path(args.root).resolve(),
-                                runs=runs(args.codes, float(args.vdd))))
-    _, failed = command.ngspice(folder, deck.name, "trim.log")
-    if failed:
-        print(f"weytail.trim: ngspice failed: {failed[:3]}; see {folder / 'trim.log'}", file=sys.stderr)
-        return 1
     try:
-        found = search(folder, args.codes)
+        found = simulate(args.dir, args.header, args.netlist, args.root, float(args.vdd), args.codes)
     except measure.MeasurementError as error:
         print(f"weytail.trim: {error}", file=sys.stderr)
         return 1
