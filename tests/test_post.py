@@ -1,4 +1,7 @@
 import math
+import re
+import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -176,3 +179,54 @@ def test_zin_fails_with_too_few_points_in_band(tmp_path):
     frequency = np.array([1e6, 3e6, 10e6, 30e6, 200e6])
     write_record(tmp_path / "zin.dat", "frequency", frequency, zmag=np.full(5, 300.0))
     assert post.main(["zin", "--dir", str(tmp_path)]) != 0
+
+
+# CHARGE SWEEP
+
+def sweep_record(time, height, residual, dip=0.0):
+    """A pulse of height at 9 ns after the hit, a dip of depth dip 50 ns after the hit, and a step to residual %
+    of the height that is complete 100 ns after the peak."""
+    x = np.clip((time - START) / 9e-9, 0, None)
+    pulse = height * x ** 4 * np.exp(4 * (1 - x))
+    trough = -dip * np.exp(-((time - START - 50e-9) / 8e-9) ** 2)
+    step = residual / 100 * height * (1 + np.tanh((time - START - 90e-9) / 2e-9)) / 2
+    return 0.4 + pulse + trough + step
+
+
+def test_charge_sweep_prints_each_charge(tmp_path, capsys):
+    time = np.arange(0, 250e-9, 20e-12)
+    expected = {}
+    for index, charge in enumerate(post.CHARGES_FC):
+        height = 3.3e-3 * charge
+        canceller, output, dip = 0.2 + 0.1 * index, -0.3 - 0.2 * index, 1e-3 * (1 + index)
+        expected[charge] = (canceller, output, 1e3 * dip, 100 * dip / height)
+        write_record(tmp_path / f"charge_{charge:g}.dat", "time", time,
+                     vcanc=sweep_record(time, height / 3, canceller),
+                     vout=sweep_record(time, height, output, dip))
+    assert post.main(["charge_sweep", "--dir", str(tmp_path), "--start", "20n"]) == 0
+    printed = figures(capsys)
+    assert len(printed) == 4 * len(post.CHARGES_FC)
+    for charge, (canceller, output, depth, share) in expected.items():
+        assert printed[f"rcanc_{charge:g}_pct"] == pytest.approx(canceller, abs=1e-3)
+        assert printed[f"rout_{charge:g}_pct"] == pytest.approx(output, abs=1e-3)
+        assert printed[f"undershoot_{charge:g}_mv"] == pytest.approx(depth, rel=2e-3)
+        assert printed[f"undershoot_{charge:g}_pct"] == pytest.approx(share, rel=2e-3)
+
+
+def test_charge_sweep_fails_on_a_missing_or_garbled_record(tmp_path):
+    time = np.arange(0, 250e-9, 20e-12)
+    for charge in post.CHARGES_FC:
+        record = sweep_record(time, 1e-3 * charge, 0.2, 1e-3)
+        write_record(tmp_path / f"charge_{charge:g}.dat", "time", time, vcanc=record, vout=record)
+    (tmp_path / "charge_15.dat").unlink()
+    assert post.main(["charge_sweep", "--dir", str(tmp_path)]) != 0
+    shutil.copyfile(Path(__file__).parent / "cases" / "garbled_pulse.dat", tmp_path / "charge_15.dat")
+    assert post.main(["charge_sweep", "--dir", str(tmp_path)]) != 0
+
+
+def test_charge_sweep_deck_writes_the_charges_that_post_reads():
+    deck = (Path(__file__).parents[1] / "benches" / "charge_sweep.sp").read_text()
+    written = [float(charge) for charge in re.findall(r"^wrdata charge_(\d+)\.dat vcanc vout$", deck, re.MULTILINE)]
+    assert written == list(post.CHARGES_FC)
+    assert f".param code=4 charge={post.CHARGES_FC[0]}f" in deck
+    assert re.findall(r"^alterparam charge=(\d+)f$", deck, re.MULTILINE) == [f"{q:g}" for q in post.CHARGES_FC[1:]]

@@ -69,6 +69,21 @@ def residual(args):
     show("restorer_fit_pct", 100 * misfit)
 
 
+CHARGES_FC = (2, 4, 8, 15, 25, 40, 60)  # the charge sweep deck's runs
+
+
+def charge_sweep(args):
+    for charge in args.charges:
+        record = table(args.dir, f"charge_{charge:g}.dat")
+        time = record["time"]
+        vcanc, vout = measure.column(record, "vcanc"), measure.column(record, "vout")
+        show(f"rcanc_{charge:g}_pct", measure.residual_pct(time, vcanc, args.start))
+        show(f"rout_{charge:g}_pct", measure.residual_pct(time, vout, args.start))
+        depth, fraction = baseline.undershoot(time, vout, args.start)
+        show(f"undershoot_{charge:g}_mv", -1e3 * depth)
+        show(f"undershoot_{charge:g}_pct", -100 * fraction)
+
+
 def noise(args):
     spectrum = table(args.dir, "noise.dat")
     frequency = spectrum["frequency"]
@@ -150,8 +165,8 @@ def loops(args):
         show(f"{kind}_pm_deg", min(margins))
 
 
-BENCHES = {"pulse": pulse, "residual": residual, "noise": noise, "zin": zin, "psrr": psrr, "power": power,
-           "startup": startup, "loops": loops}
+BENCHES = {"pulse": pulse, "residual": residual, "charge_sweep": charge_sweep, "noise": noise, "zin": zin,
+           "psrr": psrr, "power": power, "startup": startup, "loops": loops}
 
 
 def main(argv=None):
@@ -161,6 +176,7 @@ def main(argv=None):
     parser.add_argument("--start", type=quantity, default=20e-9, help="hit start")
     parser.add_argument("--charge", type=quantity, default=25e-15, help="hit charge")
     parser.add_argument("--settle", type=quantity, default=200e-9, help="power: start of the averaging window")
+    parser.add_argument("--charges", type=float, nargs="+", default=CHARGES_FC, help="charge sweep: charges in fC")
     parser.add_argument("--records", nargs="+", default=["startup_fast.dat", "startup_slow.dat"])
     parser.add_argument("--tolerance", type=float, default=0.02)
     parser.add_argument("--floor", type=quantity, default=10e-3, help="startup: least working level across the core resistor")
