@@ -11,7 +11,8 @@ else
 SIM_CORNERS := $(CORNER)
 endif
 
-.PHONY: sim test pytest signoff logs results plots crossings dc-table review layout layout-gds layout-plot model datasheet clean
+.PHONY: sim test pytest signoff logs results plots crossings dc-table review datasheet-records datasheet layout layout-gds \
+  layout-plot model clean
 
 # CHANNEL AT 25 FC
 sim:
@@ -81,6 +82,29 @@ review:
 	   for corner in typ fast; do signoff sim benches/diagnostics.toml residual --corner $$corner; \
 	     signoff sim benches/diagnostics.toml residual_fine --corner $$corner; done; } 2>&1 | tee $(RECORDS)/review.txt
 
+# DATASHEET
+# The records' printout starts with the command and ends with its exit status, which make datasheet reads.
+SWEEP_RUN := signoff sim benches/records.toml charge_sweep --corner typ,slow,fast -j 3
+ZIN_RUN := signoff sim benches/records.toml zin --corner typ,slow,fast --samples 5 -j 3
+
+datasheet-records:
+	@mkdir -p $(RECORDS)
+	@rm -rf $(RECORDS)/charge_sweep $(RECORDS)/charge_sweep.txt $(RECORDS)/zin $(RECORDS)/zin.txt
+	@echo "$(SWEEP_RUN)" > $(RECORDS)/charge_sweep.txt
+	@{ $(SWEEP_RUN) 2>&1; echo "exit status $$?"; } | tee -a $(RECORDS)/charge_sweep.txt
+	@tail -n 1 $(RECORDS)/charge_sweep.txt | grep -qx "exit status 0" || \
+	  { echo "make $@: the charge sweep failed, see $(RECORDS)/charge_sweep.txt" >&2; exit 1; }
+	cp -rp build/signoff/records.sim.charge_sweep/spec/charge_sweep $(RECORDS)/charge_sweep
+	@echo "$(ZIN_RUN)" > $(RECORDS)/zin.txt
+	@{ $(ZIN_RUN) 2>&1; echo "exit status $$?"; } | tee -a $(RECORDS)/zin.txt
+	@tail -n 1 $(RECORDS)/zin.txt | grep -qx "exit status 0" || \
+	  { echo "make $@: the input impedance samples failed, see $(RECORDS)/zin.txt" >&2; exit 1; }
+	cp -rp build/signoff/records.sim.zin/spec/zin $(RECORDS)/zin
+
+datasheet:
+	$(PYTHON) -m weytail.datasheet --signoff build/signoff --records $(RECORDS) --out doc/datasheet.md \
+	  --plots doc/plots
+
 # DRAWN CANCELLER
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -99,7 +123,7 @@ layout-plot: layout-gds
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/canceller.gds doc/plots/canceller_layout.png
 
 # NOT BUILT YET
-model datasheet:
+model:
 	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
 
 clean:
