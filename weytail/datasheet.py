@@ -420,11 +420,11 @@ The anode current enters through an external 4.7 nF capacitor into a shunt-feedb
 preamp on a dummy straw makes the chain differential. The preamps, two integrators, the canceller and a
 baseline restorer shape the pulse with five 2.15 ns poles and the 13.2, 163, 1.15 and 58.82 ns pole-zero
 set that cancels the straw's ion tail, and the restorer, with a gain of 3, drives the differential output
-to a discriminator. The canceller's 163 ns zero
-and 58.82 ns pole are made of rhigh and cap_cmim, and a static 3-bit trim scales both of its resistors. A
-constant-gm bias generator with a start-up circuit feeds every block with 10 uA. The canceller is drawn
-({area:,.0f} um2) and every channel figure below simulates its extraction (capacitance only), inside a
-channel whose other blocks are schematics with estimated wire loads.
+to a discriminator. The canceller's 163 ns zero and 58.82 ns pole are made of rhigh and cap_cmim, and a
+static 3-bit trim scales both of its resistors. A constant-gm bias generator with a start-up circuit feeds
+every block with 10 uA. The canceller is drawn ({area:,.0f} um2), and the channel benches below simulate
+its extraction (capacitance only) inside a channel whose other blocks are schematics with estimated wire
+loads. The specification's table names the netlist of each row.
 
 ## Ports
 
@@ -447,7 +447,9 @@ channel whose other blocks are schematics with estimated wire loads.
         return f"""## Runs
 
 Every figure and table below names the run that made it. The sign-off runs are the last ones left under
-build/signoff/, and the records are those that `make datasheet-records` keeps under build/records/.
+build/signoff/, and the records are those that `make datasheet-records` keeps under build/records/. The
+crossings of the specification's ranges (`make crossings`) and the block benches are not part of this
+datasheet.
 
 {markdown_table(["Command", "Finished (UTC)", "Verdict", "Content"], rows)}
 """
@@ -522,6 +524,8 @@ its peak, less the level before the hit, in % of the peak.
 {image("datasheet_pulse.png", "25 fC hit", f"25 fC hit at each corner, {label}, pulse bench of {run.names()}.")}
 
 {markdown_table(["Corner", "Peak (mV)", "Peaking time (ns)", "Gain (mV/fC)", "Residual (%)"], rows)}
+
+*Pulse figures, {label}, printed by the pulse bench of {run.names()}.*
 """
 
     # CHARGE
@@ -553,7 +557,7 @@ its peak, less the level before the hit, in % of the peak.
         footer = sweep.footer(label)
         self.draw("datasheet_residual.png",
                   [plots.Panel("canceller output", "hit charge (fC)", "residual 100 ns after the peak (% of peak)",
-                               canceller, xlog=True, xticks=list(CHARGES_FC), legend="center right"),
+                               canceller, xlog=True, xticks=list(CHARGES_FC), legend=(0.4, 0.15)),
                    plots.Panel("channel output", "hit charge (fC)", "residual 100 ns after the peak (% of peak)",
                                output, xlog=True, xticks=list(CHARGES_FC))],
                   [footer, f"squares: {channel.footer(source(bench_folder(channel, 'residual', corner)))}"])
@@ -587,6 +591,8 @@ the same deck settings.
 {image("datasheet_undershoot.png", "Undershoot against charge", f"Undershoot against charge, {label}, from {sweep.names()}.")}
 
 {markdown_table(header, rows)}
+
+*Figures against charge, {label}, printed by {sweep.names()}.*
 """
 
     # SMALL SIGNAL
@@ -663,6 +669,9 @@ differential output.
 
 {markdown_table(["Corner", "Zin, 2 to 100 MHz (ohm)", f"Zin over {count} samples (ohm)",
                  "Supply rejection without mismatch (dB)", f"Worst of {psrr_row.samples} samples (dB)"], rows)}
+
+*Small-signal figures, {label}, printed by the zin and psrr benches of {channel.names()}, the input impedance
+samples by {zin_run.names()}.*
 """
 
     # NOISE
@@ -692,6 +701,8 @@ delta charge.
 {image("datasheet_noise.png", "Output noise density", f"Output noise density, {label}, noise bench of {run.names()}.")}
 
 {markdown_table(["Corner", "Output noise (uV rms)", "0.1 fC delta peak (uV)", "ENC (e rms)"], rows)}
+
+*Noise figures, {label}, printed by the noise bench of {run.names()}.*
 """
 
     # TRIM
@@ -737,6 +748,8 @@ and fast the passives' spread lies beyond the trim range, so the search ends at 
 {image("datasheet_trim.png", "Trim search", f"Trim search, {label}, trim bench of {run.names()}.")}
 
 {markdown_table(["Corner", "Searched code", "Late tail (%)", "Channel residual (%)", "Peaking time (ns)"], rows)}
+
+*Trim figures, {label}, printed by the trim bench of {run.names()}.*
 """
 
     # LAYOUT
@@ -757,9 +770,9 @@ and fast the passives' spread lies beyond the trim range, so the search ends at 
         match = " ".join(item["text"] for item in checks["lvs"]["items"])
         return f"""## Layout
 
-The canceller with its trim array is drawn by one Magic script. It passes DRC, LVS ({match}) and
-extraction in {core.names()}, and it occupies {figures['canceller.area_um2']:,.0f} um2 with
-{figures['canceller.wiring_fF']:,.0f} fF of extracted wiring capacitance.
+The canceller with its trim array is drawn by one Magic script. It occupies
+{figures['canceller.area_um2']:,.0f} um2 with {figures['canceller.wiring_fF']:,.0f} fF of extracted wiring
+capacitance, and it passes DRC, LVS ({match}) and extraction in {core.names()}.
 
 {image("canceller_layout.png", "The drawn canceller", f"The drawn canceller, layout, drawn by `make layout-plot` and committed {committed:%Y-%m-%d %H:%M} UTC.")}
 """
@@ -796,6 +809,8 @@ code. Each cell of the table gives the model's figure, then the transistors'.
 
 {markdown_table(["Corner", "Code", "Peak (mV)", "Peak error (%)", "Peaking time (ns)", "Residual (%)",
                  "Undershoot (mV)"], rows)}
+
+*Model figures, {label}, printed by the model bench of {run.names()}.*
 """
 
     def rate(self):
@@ -820,6 +835,8 @@ baseline loop has settled, relative to the idle level.
 {image("datasheet_rate.png", "Baseline under a hit train", f"Baseline under a hit train, model, rate bench of {run.names()}.")}
 
 {markdown_table(["Corner", "Rate (MHz)", "Hits", "Mean baseline shift (fC)", "Spread (fC)"], rows)}
+
+*Rate figures, model, printed by the rate bench of {run.names()}.*
 """
 
     SECTIONS = ("design", "runs", "corner_table", "specification", "pulse", "charge", "small_signal", "noise",

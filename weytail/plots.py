@@ -46,7 +46,7 @@ class Panel:
     xlog: bool = False
     ylog: bool = False
     xticks: list = None  # plain labels where a log axis holds few points
-    legend: str = "best"
+    legend: object = "best"  # a location name, or the lower left corner in axes fractions
 
 
 def colour(corner):
