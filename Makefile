@@ -131,9 +131,19 @@ layout: layout-gds
 layout-plot: layout-gds
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/canceller.gds doc/plots/canceller_layout.png
 
-# NOT BUILT YET
-model:
-	@echo "make $@: not built yet; see signoff/pending" >&2; exit 1
+# MODEL
+# The OSDI file for other decks, then the model and rate benches at typ with their records.
+MODEL_RUN := signoff sim $(CONFIG) model rate --corner typ -j 2
+
+model: layout-gds
+	@mkdir -p build/model $(RECORDS)
+	openvaf model/channel.va -o build/model/channel.osdi
+	@echo "$(MODEL_RUN)" > $(RECORDS)/model.txt
+	@{ $(MODEL_RUN) 2>&1; echo "exit status $$?"; } | tee -a $(RECORDS)/model.txt
+	@tail -n 1 $(RECORDS)/model.txt | grep -qx "exit status 0" || \
+	  { echo "make $@: the model benches failed, see $(RECORDS)/model.txt" >&2; exit 1; }
+	cp build/signoff/weytail.sim.model/spec/model/typ/model_compare.dat $(RECORDS)/model_compare_typ.dat
+	cp build/signoff/weytail.sim.rate/spec/rate/typ/rate_baseline.dat $(RECORDS)/rate_baseline_typ.dat
 
 clean:
 	rm -rf build

@@ -46,6 +46,7 @@ module weytail_channel(in, in_dummy, outp, outn, gnd);
     real pin_current, drive, restoring;
 
     analog begin
+        // PREAMP PAIR
         I(in, gnd) <+ V(in, gnd) / rin;
         I(in_dummy, gnd) <+ V(in_dummy, gnd) / rin;
 
@@ -54,6 +55,7 @@ module weytail_channel(in, in_dummy, outp, outn, gnd);
         I(drain, gnd) <+ V(drain, gnd) + tau_pre * ddt(V(drain, gnd)) + transimpedance * pin_current;
         I(pre, gnd) <+ V(pre, gnd) + tau_follower * ddt(V(pre, gnd)) - V(drain, gnd);
 
+        // SHAPING CHAIN
         I(coupled, gnd) <+ V(coupled, gnd) + tau_coupling * ddt(V(coupled, gnd) - V(pre, gnd));
         I(inta, gnd) <+ V(inta, gnd) + tau_a * ddt(V(inta, gnd)) - gain_a * V(coupled, gnd);
 
@@ -65,15 +67,20 @@ module weytail_channel(in, in_dummy, outp, outn, gnd);
                             - gain_c * (V(intb, gnd) + tau_zero_c * ddt(V(intb, gnd)));
         I(canc, gnd) <+ V(canc, gnd) + tau_c * ddt(V(canc, gnd)) - V(canc_net, gnd);
 
-        // The transconductor saturates at its current limit; atanh(0.9) = 1.4722 puts 90% of it at the zone.
+        // BASELINE LOOP
+        // The sense stage and the mirrors are one pole behind the tanh, where they act once the transconductor
+        // clips. Ahead of the tanh that pole kept it clipped too long, and the 25 fC undershoot read 6.5 mV
+        // against 4.4 mV on the transistors. atanh(0.9) = 1.4722 puts 90% of the current limit at the zone.
         I(mirror, gnd) <+ V(mirror, gnd) + tau_mirror * ddt(V(mirror, gnd)) - tanh(1.4722 * V(out, gnd) / zone);
         restoring = current_limit * V(mirror, gnd);
         I(stored, gnd) <+ c_integrator * ddt(V(stored, gnd)) - restoring;
 
-        // The reference node carries the integrator's current too, and its feedback device follows it at once.
+        // The reference node carries the integrator's current as well, and its feedback device follows it at
+        // once, which is a right-half-plane zero in the loop.
         drive = gain_r * V(canc, gnd) - feedback * (V(stored, gnd) - tau_reference * restoring / c_integrator);
         I(out, gnd) <+ V(out, gnd) + tau_r * ddt(V(out, gnd)) - drive;
 
+        // OUTPUTS
         V(outp, gnd) <+ vcm + V(out, gnd) / 2;
         V(outn, gnd) <+ vcm - V(out, gnd) / 2;
     end

@@ -92,7 +92,7 @@ def zone_records(zone=12e-3, limit=2.0e-6, sign=1, descending=False, reach=60e-3
         x = x[::-1]
     current = sign * limit * np.tanh(blocks.ZONE_FRACTION * x / zone) + 0.1e-6
     held = np.linspace(-2e-3, 2e-3, 17)
-    return {"x": x, "current": current}, {"v-sweep": held, "x": 1e-3 - 0.45 * held}
+    return {"x": x, "current": current}, {"held": held, "x": 1e-3 - 0.45 * held}
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -126,11 +126,17 @@ def test_zone_rejects_a_current_that_turns_back():
 
 def test_zone_rejects_a_record_without_its_columns():
     curve, feedback = zone_records()
-    del feedback["v-sweep"]
+    del feedback["held"]
     with pytest.raises(measure.MeasurementError):
         blocks.zone_figures(curve, feedback)
 
 
-def test_joined_halves_must_match():
+def test_window_takes_the_rows_between_its_times():
+    record = {"time": np.linspace(0, 1e-6, 101), "x": np.arange(101.0)}
+    rows = blocks.window(record, 0.2e-6, 0.4e-6)
+    assert rows["x"][0] == 20 and rows["x"][-1] == 40
+
+
+def test_window_needs_points():
     with pytest.raises(blocks.FitError):
-        blocks.joined({"x": np.ones(3)}, {"y": np.ones(3)})
+        blocks.window({"time": np.linspace(0, 1e-6, 101), "x": np.zeros(101)}, 2e-6, 3e-6)

@@ -19,10 +19,15 @@ from . import command, measure, probes
 ROOT = Path(__file__).resolve().parents[1]
 ZONE_FRACTION = 1.4722  # atanh(0.9): the zone is where the transconductor gives 90% of its limit
 
-# The restorer's main pair takes its plus gate through a source that ramps the input slowly, and the
+# The restorer's main pair takes its plus gate through a source that ramps the input slowly, while the
 # integrator node is held at the baseline reference, so the held current is the transconductor's output.
-# A transient ramp is used because a DC sweep of the open loop stops converging at slow near 14 mV.
-ZONE_RAMP = "PWL(0 0 0.2u 0 1.2u -20m 3.2u 20m)"
+# Then the input returns to zero and the held node is ramped by +-2 mV for the feedback gain. Both ramps
+# sit in one transient, because a DC sweep of the open loop stops converging at slow near 14 mV and its
+# fresh operating points warn of singular matrices on the extraction's resistor nodes.
+ZONE_RAMP = "PWL(0 0 0.2u 0 1.2u -20m 3.2u 20m 3.3u 0)"
+HOLD_RAMP = "PWL(0 0 3.4u 0 3.5u -2m 4.5u 2m)"
+ZONE_WINDOW = (1.2e-6, 3.2e-6)
+FEEDBACK_WINDOW = (3.5e-6, 4.5e-6)
 ZONE_PROBE = probes.Probe("restorer", "inp", "inp_zone", "zone", gates=True, voltage=ZONE_RAMP)
 ZONE_SPAN = 40e-3  # output span over which the current limit is read, about half a 25 fC peak
 
@@ -67,7 +72,7 @@ ZONE_DECK = """Weytail restorer transconductor and feedback in the channel at co
 .param code={code}
 Vsupply supply 0 {{vdd}}
 Xbed near pad supply outp outn 0 testbed
-Vhold xbed.xchan.xrest.ci xbed.xchan.xrest.vr 0
+Vhold xbed.xchan.xrest.ci xbed.xchan.xrest.vr {hold}
 
 .options method=gear reltol=1e-4
 .control
@@ -78,17 +83,12 @@ set wr_vecnames
 .end
 """
 
-# The feedback sweeps start at the rest point, because an operating point taken with the open loop
-# driven hard does not converge at slow.
-FEEDBACK_SWEEP = """dc vhold 0 {end} {step}
-let x = v(outp) - v(outn)
-wrdata zone_feedback_{name}.dat x
-"""
-SWEEPS = ("""tran 1n 3.2u 0 2n
+SWEEPS = """tran 1n 4.5u 0 2n
 let x = v(outp) - v(outn)
 let current = i(vhold)
-wrdata zone_curve.dat x current
-""" + FEEDBACK_SWEEP.format(end="2m", step="0.25m", name="up") + FEEDBACK_SWEEP.format(end="-2m", step="-0.25m", name="down"))
+let held = v(xbed.xchan.xrest.ci) - v(xbed.xchan.xrest.vr)
+wrdata zone_ramps.dat x current held
+"""
 
 
 # FIT BANDS
@@ -235,11 +235,13 @@ def figures(found, errors):
 
 # SIMULATIONS
 
-def joined(first, second):
-    """Two records of the same columns as one."""
-    if set(first) != set(second):
-        raise FitError("the two halves of a sweep hold different columns")
-    return {name: np.concatenate([first[name], second[name]]) for name in first}
+def window(record, start, stop):
+    """The rows of a transient record from start to stop."""
+    time = measure.column(record, "time")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise FitError(f"the record holds too few points from {start:g} to {stop:g} s")
+    return {name: values[inside] for name, values in record.items()}
 
 
 def zone_figures(curve, feedback, span=ZONE_SPAN):
@@ -247,7 +249,7 @@ def zone_figures(curve, feedback, span=ZONE_SPAN):
 
     curve holds the restorer output x and the held current along the ramp. The current limit is half the
     current's swing between x = -span and +span, and the zone the half-width in x between the points where
-    the current reaches 90% of that swing either way. feedback holds x against the held node's voltage.
+    the current reaches 90% of that swing either way. feedback holds x and the held node's voltage.
     """
     x, current = measure.column(curve, "x"), measure.column(curve, "current")
     order = np.argsort(x)
@@ -264,7 +266,7 @@ def zone_figures(curve, feedback, span=ZONE_SPAN):
     fraction = (current - middle) / half * direction
     high = float(np.interp(0.9, fraction, x))
     low = float(np.interp(-0.9, fraction, x))
-    level, held = measure.column(feedback, "x"), measure.column(feedback, "v-sweep")
+    level, held = measure.column(feedback, "x"), measure.column(feedback, "held")
     slope = -float(np.polyfit(held, level, 1)[0])
     return {"zone": (high - low) / 2, "current_limit": half, "feedback": slope}
 
@@ -284,15 +286,13 @@ def simulate(folder, header, netlist, code, root=ROOT):
         (folder / "zoned.spice").write_text(probes.insert(netlist.read_text(), [ZONE_PROBE]))
     except probes.ProbeError as error:
         raise FitError(str(error)) from None
-    (folder / "zone.sp").write_text(ZONE_DECK.format(code=code, header=header, root=root, sweeps=SWEEPS))
+    (folder / "zone.sp").write_text(ZONE_DECK.format(code=code, header=header, root=root, sweeps=SWEEPS,
+                                                     hold=HOLD_RAMP))
     _, failed = command.ngspice(folder, "zone.sp", "zone.log")
     if failed:
         raise FitError(f"ngspice failed on zone.sp: {failed[:3]}")
-    curve = measure.read_table(folder / "zone_curve.dat")
-    ramp = curve["time"] >= 1.2e-6
-    curve = {name: values[ramp] for name, values in curve.items()}
-    feedback = joined(measure.read_table(folder / "zone_feedback_up.dat"),
-                      measure.read_table(folder / "zone_feedback_down.dat"))
+    ramps = measure.read_table(folder / "zone_ramps.dat")
+    curve, feedback = window(ramps, *ZONE_WINDOW), window(ramps, *FEEDBACK_WINDOW)
     zone = zone_figures(curve, feedback)
     return (measure.read_table(folder / "blocks_closed.dat"), measure.read_table(folder / "blocks_open.dat"), zone)
 
