@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from weytail import datasheet, measure, plots
+from weytail import blocks, datasheet, measure, plots
 
 CASES = Path(__file__).parent / "cases"
 FINISHED = 1797906300  # 2026-12-22 02:25 UTC
@@ -211,7 +211,10 @@ def test_samples_must_run_from_one_without_a_gap(tmp_path):
 
 MODEL_FIGURES = {"peak_error_pct": 1.5, "code": 4, "peak_mv": 84.2, "transistor_peak_mv": 82.9, "peak_ns": 9.6,
                  "transistor_peak_ns": 9.53, "residual_pct": 0.4, "transistor_residual_pct": 0.52,
-                 "undershoot_mv": 4.1, "transistor_undershoot_mv": 4.37}
+                 "undershoot_mv": 4.1, "transistor_undershoot_mv": 4.37, "undershoot_2_pct": 28.5,
+                 "undershoot_60_mv": 4.6}
+MODEL_FIGURES.update({printed: 1.0 for printed, _ in blocks.UNITS.values()})
+MODEL_FIGURES.update({f"fit_{block}_pct": 2.0 for block in datasheet.FIT_BLOCKS})
 RATE_FIGURES = {"baseline_shift_fc": 0.21, "baseline_spread_fc": 0.05, "hits": 400, "rate_mhz": 2}
 
 
@@ -227,7 +230,8 @@ def sheet(tmp_path, monkeypatch):
         transistor, model = (0.08 + 0.01 * index) * shape, (0.04 + 0.01 * index) * shape
         write_record(spec / "model" / corner / "model_compare.dat", ["time", "transistor", "model"], time, transistor,
                      model)
-        bench(spec / "model" / corner, {**MODEL_FIGURES, "code": index}, "command.log")
+        bench(spec / "model" / corner, {**MODEL_FIGURES, "code": index, "tau_zero_b_ns": 13 + index}, "command.log")
+        bench(spec / "residual" / corner, {"undershoot_2_pct": 30.9 + index, "undershoot_60_mv": 5.31}, "post.log")
         hits = np.arange(1, 11) * 1e-6
         write_record(spec / "rate" / corner / "rate_baseline.dat", ["time", "baseline"], hits,
                      -(1 + index) * 1e-3 * np.ones(10))
@@ -252,6 +256,9 @@ def test_model_section_plots_each_trace_in_its_unit(sheet):
         assert transistor[0][np.argmax(transistor[1])] == pytest.approx(29, abs=0.5)
     assert "| typ | 0 | 84.2 / 82.9 | 1.5 | 9.6 / 9.53 | 0.4 / 0.52 | 4.1 / 4.37 |" in text
     assert "| fast | 2 |" in text
+    assert "| slow | 28.5 / 31.9 | 4.6 / 5.31 |" in text
+    assert "| tau_zero_b_ns | 13 | 14 | 15 |" in text
+    assert "| fit_loop_pct | 2 | 2 | 2 |" in text
 
 
 def test_rate_section_plots_the_baseline_in_millivolts(sheet):

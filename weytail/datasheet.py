@@ -14,8 +14,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import logscan, measure, plots
+from . import blocks, logscan, measure, plots
 from .post import CHARGES_FC
+
+FIT_BLOCKS = ("rin", "preamp", "integrator_a", "integrator_b", "canceller", "restorer", "loop")
 
 CHANNEL_CONFIG = "signoff/weytail.toml"
 CORE_CONFIG = "signoff/weytail_canceller.toml"
@@ -781,7 +783,7 @@ capacitance, and it passes DRC, LVS ({match}) and extraction in {core.names()}.
 
     def model(self):
         run = self.channel()
-        traces, rows = [], []
+        traces, rows, edges, fitted = [], [], [], {}
         for corner in self.corners():
             folder = bench_folder(run, "model", corner)
             time, transistor, model = record(folder, "model_compare.dat", "transistor", "model")
@@ -797,6 +799,18 @@ capacitance, and it passes DRC, LVS ({match}) and extraction in {core.names()}.
             rows.append([corner, number(figure(figures, "code", folder, "command.log")), pair("peak_mv"),
                          number(figure(figures, "peak_error_pct", folder, "command.log"), 3), pair("peak_ns"),
                          pair("residual_pct", 3), pair("undershoot_mv", 3)])
+            residual = bench_folder(run, "residual", corner)
+            measured = printed(residual, "post.log")
+            edges.append([corner, f"{number(figure(figures, 'undershoot_2_pct', folder, 'command.log'), 3)} / "
+                                  f"{number(figure(measured, 'undershoot_2_pct', residual, 'post.log'), 3)}",
+                          f"{number(figure(figures, 'undershoot_60_mv', folder, 'command.log'), 3)} / "
+                          f"{number(figure(measured, 'undershoot_60_mv', residual, 'post.log'), 3)}"])
+            for name, (printed_name, _) in blocks.UNITS.items():
+                fitted.setdefault(printed_name, []).append(number(figure(figures, printed_name, folder,
+                                                                         "command.log")))
+            for block in FIT_BLOCKS:
+                fitted.setdefault(f"fit_{block}_pct", []).append(
+                    number(figure(figures, f"fit_{block}_pct", folder, "command.log"), 3))
         label = f"model against the {source(folder)}"
         self.draw("datasheet_model.png", [plots.Panel("25 fC hit at the searched code", "time (ns)",
                                                       "outp - outn (mV)", traces)], run.footer(label))
@@ -811,6 +825,21 @@ code. Each cell of the table gives the model's figure, then the transistors'.
                  "Undershoot (mV)"], rows)}
 
 *Model figures, {label}, printed by the model bench of {run.names()}.*
+
+The restorer's undershoot at 2 fC, inside its zone, in % of the peak, and at 60 fC, where it slews, in mV.
+Each cell gives the model (model bench) and then the transistors (residual bench, code 4), and the model
+runs at the searched code.
+
+{markdown_table(["Corner", "Undershoot at 2 fC (%)", "Undershoot at 60 fC (mV)"], edges)}
+
+*Model and {source(residual)}, model and residual benches of {run.names()}.*
+
+The model's parameters at each corner, fitted by the model bench to the block responses in the channel
+at the searched code, with the worst error of each fit in its band in %.
+
+{markdown_table(["Parameter"] + list(self.corners()), [[name] + values for name, values in fitted.items()])}
+
+*Fitted on the {source(folder)}, model bench of {run.names()}.*
 """
 
     def rate(self):
@@ -829,8 +858,11 @@ code. Each cell of the table gives the model's figure, then the transistors'.
                   run.footer("model"))
         return f"""## Rate
 
-The model's channel output under a train of Landau-like hits, sampled just before each hit once the
-baseline loop has settled, relative to the idle level.
+The model's channel output under a train of Landau-like hits at a mean rate of 2 MHz (exponential
+spacing, most probable charge 10 fC, Landau scale 2 fC, draws above 120 fC drawn again, fixed seed). The
+output is sampled 1 ns before each hit that follows the last one by at least 100 ns, after 250 settling
+hits, and taken relative to the idle level. The shift and the spread are referred to fC with the model's
+own gain at 25 fC.
 
 {image("datasheet_rate.png", "Baseline under a hit train", f"Baseline under a hit train, model, rate bench of {run.names()}.")}
 
