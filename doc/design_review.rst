@@ -220,7 +220,7 @@ another run, with the canceller extracted.
      - The residual bench saves the outputs and prints the undershoot at 2 fC in % of the peak, at 60 fC in
        mV and fC, and the in-zone time constant fitted to the 2 fC record. Four C_I sizes were weighed
        against the trimmed residual, the ENC and the loop's margin, and 3.2 pF was kept. The baseline shift
-       at rate needs the model and was not weighed.
+       at rate, weighed afterwards on the model (case M4), is under 0.014 fC with this C_I.
      - residual bench at every corner; tests/test_baseline.py and tests/test_post.py. Result: undershoot at 2 fC of 30.9, 26.5 and 35.0% of the peak at typ, slow and fast, at 60 fC of 5.31, 3.97 and 7.66 mV (1.68, 1.24 and 2.69 fC), fitted time constant 17.7, 24.6 and 12.9 ns.
    * - F6
      - Probe sources sat inside the product netlists. LVS refuses ideal elements, and the canceller's cm and
@@ -265,3 +265,64 @@ another run, with the canceller extracted.
        The restorer pair's well went on a filtered vdd to keep its own margin at the lower input level.
      - DC table (make dc-table). Result: 101 mV on the canceller pair and 101 mV on the restorer pair at
        ff, 85 C, 1.08 V, 107 mV on the sinks at slow.
+
+Review of the model
+-------------------
+
+The Verilog-A model (doc/notes/model.md) was compared with the transistor channel by the model bench at
+every corner, and its block fits were read against the responses they came from. The results below come
+from ``signoff run signoff/weytail.toml`` of 2026-12-22, 02:44 UTC, with the canceller extracted. The
+table keeps where the model departs from the transistors, which figures that limits, and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - ID
+     - Departure
+     - Severity
+     - Handling
+     - Covered by
+   * - M1
+     - The model's stages are linear, so it lacks the restorer's compression (4% at 60 fC) and any stage
+       saturation. Its 25 fC peak reads high by 1.47, 2.68 and 0.59% at typ, slow and fast.
+     - model_agreement margin
+     - Accepted inside the 5% row. The rate bench redraws charges above 120 fC, and the model is not used
+       above 60 fC for any figure of the specification.
+     - model bench at every corner (model_agreement). Result: 0.59 to 2.68%.
+   * - M2
+     - After a slewing pulse the model's undershoot is shallower: 3.70 against 4.37 mV at typ, 2.66 against
+       2.78 mV at slow and 5.09 against 6.11 mV at fast (25 fC), and 4.58 against 5.31 mV at 60 fC at typ.
+       The loop's fit leaves up to 13% error at 30 MHz, and the sense stage's own clipping is not modelled.
+     - rate figures (shape above the zone)
+     - The sense and mirror pole sits behind the tanh, which brought the 25 fC undershoot from 6.5 mV to
+       3.7 mV at typ. The datasheet prints both undershoots side by side.
+     - model bench (undershoot_mv, undershoot_60_mv against the residual bench).
+   * - M3
+     - Inside the zone the model's undershoot at 2 fC is 28.5, 27.1 and 31.4% of the peak against 30.9,
+       26.5 and 35.0% on the transistors (the model at the searched code, the transistors at code 4).
+     - datasheet wording
+     - The loop's rate is fitted in the channel with the loop closed and open, so the in-zone time constant
+       follows the transistors; the remaining difference is the loop's shape near its crossover.
+     - model bench (undershoot_2_pct) against the residual bench.
+   * - M4
+     - The rate figure rests on the model's restorer, which M2 and M3 bound to within 17% in undershoot.
+       The measured shift is 0.0028 to 0.0139 fC against the 0.5 fC stretch limit.
+     - stretch row (baseline_shift)
+     - An error of the undershoot's size leaves the figure two orders of magnitude inside the limit.
+     - rate bench at every corner. Result: -0.0073, -0.0139 and -0.0028 fC mean shift, 0.045, 0.071 and
+       0.006 fC spread, 1000 hits at 1.95 MHz, 822 samples between hits.
+   * - M5
+     - The preamp input is a real rin (289, 307 and 289 ohm at typ, slow and fast), where the transistors'
+       Zin moves by about 4% and gains phase towards 100 MHz; integrator_a departs from one pole by up to 7%
+       at 100 MHz.
+     - model_agreement margin
+     - Accepted: the chain's product of fits follows the channel's AC response within 1% to 50 MHz at typ
+       (checked once while the fits were chosen, not a bench).
+     - model bench, fit errors printed per block (fit_rin_pct, fit_integrator_a_pct).
+   * - M6
+     - The model has no noise, offset, mismatch, supply or start-up.
+     - scope
+     - Noise, supply rejection, start-up and mismatch stay on transistor benches.
+     - noise, psrr, startup and power-up benches on transistors.
+

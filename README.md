@@ -18,8 +18,10 @@ bias: constant-gm beta multiplier with rppd and start-up, 10 uA to every block
 Each block is one hand-written SPICE subcircuit in design/, with the reason for each size beside the
 device. The top cell channel (design/channel.spice) instantiates them with estimated wire loads. The
 canceller with its trim array is drawn by one Magic script (layout/canceller.tcl) and every bench simulates
-its extraction. The channel has no logic: the trim pins are static levels decoded by one inverter per bit
-inside the canceller.
+its extraction. A Verilog-A model of the channel (model/channel.va) takes its parameters from block
+benches at each corner and runs the long records. The channel has no logic: the trim pins are static levels
+decoded by one inverter per bit inside the canceller. There is therefore no logic bench, reset test,
+OpenROAD flow or logic fault.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -31,10 +33,12 @@ inside the canceller.
 
 ## Results
 
-Figures from the clean clone's `.ci/run` of 2026-12-22, 01:18 UTC (`make test`, which runs `signoff run` on both
-configurations). Every row simulates the canceller as its extraction (capacitance only) inside the channel,
-whose other blocks are schematics with estimated wire loads. Worst is over typ, slow and fast, and over 20
-fixed-seed mismatch samples at each corner for supply rejection. doc/results.md has the whole table.
+The datasheet (doc/datasheet.md, written by `make datasheet`) holds every figure with its plots. The table
+below comes from `signoff run signoff/weytail.toml` of 2026-12-22, 02:44 to 02:52 UTC, and from
+`signoff run signoff/weytail_canceller.toml` after it. Every row simulates the canceller as its extraction
+(capacitance only) inside the channel, whose other blocks are schematics with estimated wire loads. Worst is
+over typ, slow and fast, and over 20 fixed-seed mismatch samples at each corner for supply rejection.
+doc/results.md has the whole table.
 
 | Row | Limit | typ | Worst | Status |
 |---|---|---|---|---|
@@ -48,20 +52,26 @@ fixed-seed mismatch samples at each corner for supply rejection. doc/results.md 
 | Gain at 25 fC, code 4 | 2 to 6 mV/fC | 3.32 mV/fC | 2.91 mV/fC (fast) | met |
 | Phase margins: preamp, CMFB, restorer | at least 60 deg | | 104.7, 74.2, 65.5 deg (fast) | met |
 | Bias start-up after a 1 us ramp | at most 10 us | 0.99 us | 1.32 us (slow) | met |
-| Restorer zone (the project's row) | 7 to 28 mV | 11.7 mV | 7.8 to 16.6 mV | met |
+| Model against transistors, peak at 25 fC | at most 5% | 1.47% | 2.68% (slow) | met, model |
+| Baseline shift at 2 MHz, Landau-like hits (stretch) | at most 0.5 fC | 0.0073 fC | 0.0139 fC (slow) | met, model |
+| Restorer zone in the channel (the project's row) | 7 to 28 mV | 9.4 mV | 7.7 to 11.8 mV | met |
+| integrator_b zero (the project's row) | 10 to 18 ns | 13.3 ns | 11.1 to 16.2 ns | met |
 | Canceller output CM per volt of vdd, 10 to 30 MHz (the project's row) | at most -21 dB | -22.4 dB | -21.8 dB (fast) | met |
-| Canceller late tail at the searched code, typ (the project's row) | at most 0.15% | 0.054% (codes 0 and 7: 0.31 and 0.25%) | | met |
-| Searched code at slow and fast (the project's rows) | 0 and 7 | | 0 and 7 | met |
-| Model against transistors | at most 5% | | | not built, pending |
+| Canceller late tail at the searched code, typ (the project's row) | at most 0.15% | 0.054% | | met |
+| Searched code at slow and fast (the project's rows) | 0 and 7 | 4 at typ | 0 and 7 | met |
 
 (1) From the psrr bench's own run without mismatch, printed beside the samples. With the canceller as a
 schematic this read 67.2 dB; the drawn canceller's small differences between its p and n sides lower it.
 The supply-rejection row is missed after four recorded attempts and stays on signoff/pending with its best
-figure and its diagnosis. The model and the datasheet are not built yet.
+figure and its diagnosis.
 
-Behind the restorer, the residual bench reads an undershoot of 30.9% (26.5% at slow, 35.0% at fast) of the peak at 2 fC, inside the
-baseline loop's linear zone, and 5.31 mV or 1.68 fC (3.97 to 7.66 mV over the corners) at 60 fC, where the transconductor slews. The loop's fitted in-zone
-time constant is 17.7 ns at typ, 24.6 ns at slow and 12.9 ns at fast.
+Behind the restorer, the residual bench reads an undershoot of 30.9% (26.5% at slow, 35.0% at fast) of the
+peak at 2 fC, inside the baseline loop's linear zone, and 5.31 mV or 1.68 fC (3.97 to 7.66 mV over the
+corners) at 60 fC, where the transconductor slews. The loop's fitted in-zone time constant is 17.7 ns at
+typ, 24.6 ns at slow and 12.9 ns at fast. Under 1000 Landau-like hits at 2 MHz the model's baseline between
+hits moves by under 0.014 fC with a spread under 0.071 fC rms (doc/notes/model.md). After a supply ramp the
+outputs settle within 1 mV in 3.5 us at slow, and integrator_a's gates in 120 us (typ) to 189 us (slow)
+(`make powerup`, doc/notes/channel.md).
 
 The drawn canceller occupies 37,385 um2 with 997 fF of extracted wiring capacitance
 (canceller.area_um2 and canceller.wiring_fF from `signoff run signoff/weytail_canceller.toml`, which ends
@@ -85,9 +95,12 @@ operating point table doc/dc_table.md, `make review` reruns the block decks that
 for, and `make results` writes doc/results.md from the last sign-off run. Each keeps what it printed under
 build/records/. `make layout-gds` draws the canceller (build/layout/canceller.gds), `make layout` also runs
 its DRC, LVS and extraction, and `make layout-plot` draws doc/plots/canceller_layout.png (doc/notes/layout.md).
-`make model` and `make datasheet` are not built yet and fail.
+`make model` compiles the model (build/model/channel.osdi) and runs the model and rate benches at typ,
+`make powerup` records the channel's settling after a supply ramp at typ and slow, `make datasheet-records`
+runs the charge sweep and the input impedance with mismatch samples, and `make datasheet` writes
+doc/datasheet.md and its plots from the last sign-off run of both configurations and those records.
 
-The project needs, on the machine: ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Magic, KLayout's Python
+The project needs, on the machine: ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, OpenVAF, Magic, KLayout's Python
 module (in $PYTHON_EXE, else python3), GNU make, Python 3
 with numpy, scipy, matplotlib and pytest (requirements.txt, from PyPI), and `signoff`, the sign-off tool
 that judges every figure against the specification's table. Only a last line of `SIGNOFF PASS` from
@@ -102,7 +115,10 @@ in parallel, so a 2-core machine should take about four times as long.
 
 ## Documents
 
-- doc/design_review.rst: the design review's cases, their fixes and the runs that cover them.
+- doc/datasheet.md: the channel's figures and plots from the last sign-off run (generated).
+- doc/design_review.rst: the design review's cases, their fixes and the runs that cover them, and the
+  model's limits.
+- doc/notes/model.md: the Verilog-A model, how its parameters are fitted, its results and limits.
 - doc/notes/: one note per block, with its design, block figures, operating point and design failures.
 - doc/dc_table.md: the channel's operating point at typ, slow and ff at 85 C and 1.08 V (generated).
 - doc/results.md: the specification's table from the last sign-off run (generated).

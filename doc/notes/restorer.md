@@ -53,9 +53,19 @@ Any slow servo added to the chain later must keep its time constant above about 
 | Baseline loop phase margin | restorer_loops | 69.2 deg | 65.0 deg | 72.7 deg | 74.1 deg |
 | zone_mv (90% of the current limit) | restorer_zone | 12.1 mV | 7.9 mV | 17.0 mV | 15.7 mV |
 | Current limit | restorer_zone | 2.32 uA | 2.23 uA | 2.39 uA | 2.29 uA |
+| zone_mv, in the channel (row restorer_zone) | blocks bench | 9.43 mV | 7.74 mV | 11.84 mV | not run |
+| Current limit, in the channel | blocks bench | 2.26 uA | 1.56 uA | 3.19 uA | not run |
 | Differential output per volt on vdd, 1 to 100 MHz | restorer_supply | -67.7 dB | -66.9 dB | -68.2 dB | -67.7 dB |
 | Output CM per volt on vdd, 1 to 100 MHz | restorer_supply | -21.4 dB | -18.5 dB | -24.0 dB | -20.8 dB |
 | Block current | restorer_dc | 354 uA | 327 uA | 375 uA | 353 uA |
+
+The block decks set their input common mode from a formula made before the canceller's output common mode
+was lowered, so they drive the restorer 50 to 100 mV higher than the channel does now (0.27, 0.19 and 0.36 V
+at typ, slow and fast with the canceller extracted). The restorer_zone row therefore reads the zone in the
+channel itself (the blocks bench, weytail/blocks.py): a source on the main pair's plus gate ramps the input
+by +-20 mV while `ci` is held at `vr`, and the current limit is half the transconductor's swing between -40
+and +40 mV of output. Those figures come from `signoff run signoff/weytail.toml` of 2026-12-22, 02:44 UTC.
+The other rows of the table above keep the older input level.
 
 The range is set by the sum of the sink currents, so it follows the reference current. With 7 uA into `ib` and the inputs at 0.24 V (what the channel gives the restorer at slow), restorer_range reads 44 mV at slow (the previous restorer read 13 mV there). With 7 and 14 uA at typ it reads 52 and 63.5 mV.
 
