@@ -2,10 +2,10 @@
 
     python3 -m weytail.blocks [--code 4]
 
-Each block's transfer is read at its own pins in the channel at 25 fC's operating point, with its real
-neighbours as source and load, once with the baseline loop closed and once open. The restorer's
-transconductor is read on its own in benches/blocks/restorer_zone.sp. Prints 'name = value' lines and exits
-non-zero when a simulation or a fit fails.
+Each block's transfer is read at its own pins in the channel, with its real neighbours as source and load,
+once with the baseline loop closed and once open. The restorer's transconductor is read in a copy of the
+channel with its integrator node held. Prints 'name = value' lines and exits non-zero when a simulation or a
+fit fails.
 """
 
 import sys
@@ -79,21 +79,19 @@ Vhold xbed.xchan.xrest.ci xbed.xchan.xrest.vr {hold}
 optran 1 1 1 0 1n 0
 set wr_singlescale
 set wr_vecnames
-{sweeps}.endc
-.end
-"""
-
-SWEEPS = """tran 1n 4.5u 0 2n
+tran 1n 4.5u 0 2n
 let x = v(outp) - v(outn)
 let current = i(vhold)
 let held = v(xbed.xchan.xrest.ci) - v(xbed.xchan.xrest.vr)
 wrdata zone_ramps.dat x current held
+.endc
+.end
 """
 
 
 # FIT BANDS
-# Up to 100 MHz the pulse holds all but a few % of its energy, and above it the parasitic poles that
-# the forms leave out would pull the fit.
+# The fits stop at 100 MHz, because above it the parasitic poles that the forms leave out pull them away
+# from the band that shapes the pulse.
 TOP = 100e6
 ZIN_BAND = (2e6, 100e6)
 LOOP_BAND = (100e3, 30e6)  # from where the loop gain falls as 1/f to where it is under 0.2
@@ -245,7 +243,7 @@ def window(record, start, stop):
 
 
 def zone_figures(curve, feedback, span=ZONE_SPAN):
-    """Zone (V), current limit (A) and feedback gain from the transconductor ramp and the held-node sweep.
+    """Zone (V), current limit (A) and feedback gain from the transconductor ramp and the held-node ramp.
 
     curve holds the restorer output x and the held current along the ramp. The current limit is half the
     current's swing between x = -span and +span, and the zone the half-width in x between the points where
@@ -286,8 +284,7 @@ def simulate(folder, header, netlist, code, root=ROOT):
         (folder / "zoned.spice").write_text(probes.insert(netlist.read_text(), [ZONE_PROBE]))
     except probes.ProbeError as error:
         raise FitError(str(error)) from None
-    (folder / "zone.sp").write_text(ZONE_DECK.format(code=code, header=header, root=root, sweeps=SWEEPS,
-                                                     hold=HOLD_RAMP))
+    (folder / "zone.sp").write_text(ZONE_DECK.format(code=code, header=header, root=root, hold=HOLD_RAMP))
     _, failed = command.ngspice(folder, "zone.sp", "zone.log")
     if failed:
         raise FitError(f"ngspice failed on zone.sp: {failed[:3]}")
