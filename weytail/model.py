@@ -104,28 +104,51 @@ def write_compare(path, time, transistors, model):
                fmt="%.9e")
 
 
-def main(argv=None):
-    parser = command.parser("weytail.model")
+# MODEL BENCHES
+
+def parser(prog):
+    """Arguments of a bench that runs the model at the searched code."""
+    parser = command.parser(prog)
     parser.add_argument("--code", type=int, choices=range(8),
-                        help="compare at this code and skip the transistor search (while designing)")
+                        help="run at this code and skip the transistor search (while designing)")
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"), help="the corner's supply")
-    args = parser.parse_args(argv)
+    return parser
+
+
+def missing_inputs(args):
     problem = command.missing_inputs(args)
     if args.vdd is None:
         problem = problem or "needs SIGNOFF_VDD (or --vdd)"
+    return problem
+
+
+def fitted(args, transistors):
+    """Code, parameters, fit errors and OSDI file of the model in the run folder.
+
+    The code is the transistor channel's trim search unless --code gives one; with transistors set, the
+    channel's record at that code is written in either case.
+    """
+    folder = Path(args.dir)
+    if args.code is None:
+        code = trim.simulate(folder, args.header, args.netlist, ROOT, float(args.vdd), range(8)).code
+    else:
+        code = args.code
+        if transistors:
+            trim.record(folder, args.header, args.netlist, ROOT, float(args.vdd), [code])
+    found, errors = blocks.measure_blocks(folder, args.header, args.netlist, code)
+    return code, found, errors, compile_model(folder)
+
+
+def main(argv=None):
+    args = parser("weytail.model").parse_args(argv)
+    problem = missing_inputs(args)
     if problem:
         print(f"weytail.model: {problem}", file=sys.stderr)
         return 2
     folder = Path(args.dir)
     try:
-        if args.code is None:
-            found_code = trim.simulate(folder, args.header, args.netlist, ROOT, float(args.vdd), range(8)).code
-        else:
-            found_code = args.code
-            trim.record(folder, args.header, args.netlist, ROOT, float(args.vdd), [found_code])
+        found_code, found, errors, osdi = fitted(args, transistors=True)
         transistors = measure.read_table(folder / f"trim_{found_code}.dat")
-        found, errors = blocks.measure_blocks(folder, args.header, args.netlist, found_code)
-        osdi = compile_model(folder)
         stimulus = HIT.format(charge=trim.CHARGE, start=f"{HIT_START * 1e9:g}n")
         model = run_model(folder, osdi, found, stimulus, "model_25fc.dat", "20p 420n 0 50p", "25 fC hit")
         measured, modelled, on_grid = compare(transistors, model)

@@ -7,14 +7,13 @@ benches at that code, as in weytail.model. Prints 'name = value' lines and exits
 simulation, a fit or a record fails.
 """
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 from scipy import stats
 
-from . import blocks, command, measure, model, trim
+from . import blocks, measure, model, trim
 
 RATE = 2e6
 MOST_PROBABLE = 10e-15
@@ -92,25 +91,16 @@ def shift_figures(levels, gain):
 
 
 def main(argv=None):
-    parser = command.parser("weytail.rate")
-    parser.add_argument("--code", type=int, choices=range(8),
-                        help="run at this code and skip the transistor search (while designing)")
+    parser = model.parser("weytail.rate")
     parser.add_argument("--hits", type=int, default=MEASURED_HITS, help="hits after the settling hits")
-    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"), help="the corner's supply")
     args = parser.parse_args(argv)
-    problem = command.missing_inputs(args)
-    if args.vdd is None:
-        problem = problem or "needs SIGNOFF_VDD (or --vdd)"
+    problem = model.missing_inputs(args)
     if problem:
         print(f"weytail.rate: {problem}", file=sys.stderr)
         return 2
     folder = Path(args.dir)
     try:
-        code = args.code
-        if code is None:
-            code = trim.simulate(folder, args.header, args.netlist, model.ROOT, float(args.vdd), range(8)).code
-        found, _ = blocks.measure_blocks(folder, args.header, args.netlist, code)
-        osdi = model.compile_model(folder)
+        code, found, _, osdi = model.fitted(args, transistors=False)
 
         # GAIN
         stimulus = model.HIT.format(charge=trim.CHARGE, start=f"{model.HIT_START * 1e9:g}n")
