@@ -17,6 +17,8 @@ import numpy as np
 from . import blocks, logscan, measure, plots
 from .post import CHARGES_FC
 
+# Benches whose figures come from the model, and what each compares it with.
+MODEL_BENCHES = {"model": "model against the {netlist}", "rate": "model"}
 FIT_BLOCKS = ("rin", "preamp", "integrator_a", "integrator_b", "canceller", "restorer", "loop")
 
 CHANNEL_CONFIG = "signoff/weytail.toml"
@@ -281,6 +283,8 @@ def spec_table(run, report, corners, rows):
         figures = corner_figures(row, values, where)
         bench = run.benches / row.figure.split(".")[0]
         netlist = source(bench_folder(run, bench.name, row.corners[0])) if bench.is_dir() else "layout"
+        if bench.name in MODEL_BENCHES:
+            netlist = MODEL_BENCHES[bench.name].format(netlist=netlist)
         cells_ = []
         for corner in corners:
             if corner in figures:
@@ -866,7 +870,7 @@ own gain at 25 fC.
 
 {image("datasheet_rate.png", "Baseline under a hit train", f"Baseline under a hit train, model, rate bench of {run.names()}.")}
 
-{markdown_table(["Corner", "Rate (MHz)", "Hits", "Mean baseline shift (fC)", "Spread (fC)"], rows)}
+{markdown_table(["Corner", "Rate (MHz)", "Hits", "Mean baseline shift, magnitude (fC)", "Spread, rms (fC)"], rows)}
 
 *Rate figures, model, printed by the rate bench of {run.names()}.*
 """
