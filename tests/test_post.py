@@ -259,6 +259,136 @@ def test_powerup_fails_on_a_transient_operating_point(tmp_path):
     with open(tmp_path / "run.log", "a") as log:
         log.write("Note: Transient op started\nNote: Transient op finished successfully\n")
     assert post.main(["powerup", "--dir", str(tmp_path)]) != 0
+# POWER-UP GAIN
+
+REFERENCE_START = 390e-6
+REFERENCE_HEIGHT = 83e-3
+
+
+def gain_time(starts):
+    coarse = np.arange(1, 8001) * 50e-9
+    fine = [start + np.arange(-20, 1001) * 50e-12 for start in starts]
+    return np.unique(np.round(np.concatenate([coarse, *fine]), 15))
+
+
+def hit_shape(time, start):
+    x = np.clip((time - start) / 9e-9, 0, None)
+    return x ** 4 * np.exp(4 * (1 - x))
+
+
+def write_powerup_gain(folder, gains, reference=REFERENCE_HEIGHT, gate_error=-0.6, responses=None,
+                       log=CASES / "powerup_run.log"):
+    """Hits at the keys of gains (in us) with those heights in % of the reference, which is the last hit."""
+    starts = [1e-6 * start for start in gains] + [REFERENCE_START]
+    time = gain_time(starts + [1e-6 * start for start in responses or {}])
+    diff = 1e-4 + 2e-4 * np.exp(-time / 20e-6)
+    hit = np.zeros_like(time)
+    for start, height in zip(starts, [REFERENCE_HEIGHT * gain / 100 for gain in gains.values()] + [reference]):
+        diff += height * hit_shape(time, start)
+        hit[(time > start) & (time <= start + 100e-12)] = 8.5e-6
+    for start, response in (responses or {}).items():
+        diff += response(time - 1e-6 * start)
+        hit[(time > 1e-6 * start) & (time <= 1e-6 * start + 100e-12)] = 8.5e-6
+    gate = 0.73 + gate_error * np.exp(-time / 20e-6)
+    write_record(folder / "powerup_gain.dat", "time", time, diff=diff, hit=hit, gate=gate,
+                 gate_working=np.full_like(time, 0.73))
+    if log:
+        shutil.copy(log, folder / "run.log")
+
+
+def test_powerup_gain_of_known_hits(tmp_path, capsys):
+    gains = {5: 0.0, 10: -50.0, 20: 98.5, 40: 100.6, 80: 99.8}
+    write_powerup_gain(tmp_path, gains)
+    assert post.main(["powerup_gain", "--dir", str(tmp_path)]) == 0
+    printed = figures(capsys)
+    assert len(printed) == 2 * len(gains) + 2
+    for start, gain in gains.items():
+        assert printed[f"gain_{start}us_pct"] == pytest.approx(gain, abs=1e-3)
+        assert printed[f"gate_{start}us_mv"] == pytest.approx(-600 * math.exp(-start / 20), rel=1e-5)
+    assert printed["reference_mv"] == pytest.approx(83, abs=1e-4)
+    assert printed["gain_settle_us"] == pytest.approx(40)
+
+
+@pytest.mark.parametrize("gains, settle", [
+    ({20: 99.5, 40: 102.0, 80: 100.2}, 80),
+    ({20: 102.0, 40: 99.5, 80: 100.2}, 40),
+    ({20: 99.5, 40: 100.6, 80: 99.2}, 20),
+])
+def test_powerup_gain_settles_at_the_first_hit_of_the_last_run_inside_the_band(tmp_path, capsys, gains, settle):
+    write_powerup_gain(tmp_path, gains)
+    assert post.main(["powerup_gain", "--dir", str(tmp_path)]) == 0
+    assert figures(capsys)["gain_settle_us"] == pytest.approx(settle)
+
+
+def test_powerup_gain_fails_when_the_last_early_hit_is_outside_the_band(tmp_path, capsys):
+    write_powerup_gain(tmp_path, {20: 99.5, 40: 100.2, 80: 98.7})
+    assert post.main(["powerup_gain", "--dir", str(tmp_path)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "80 us" in captured.err and "not seen to settle" in captured.err
+
+
+def test_powerup_gain_fails_on_a_peak_outside_its_window(tmp_path, capsys):
+    # A step of 40 mV that is still rising 50 ns after the hit at 20 us has no peak in the window.
+    step = {20: lambda since: 40e-3 * np.clip(since / 200e-9, 0, 1)}
+    write_powerup_gain(tmp_path, {10: 100.0, 40: 100.0}, responses=step)
+    assert post.main(["powerup_gain", "--dir", str(tmp_path)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "20 us" in captured.err and "edge" in captured.err
+
+
+def test_powerup_gain_fails_on_a_negative_reference(tmp_path, capsys):
+    write_powerup_gain(tmp_path, {20: 100.0, 40: 100.0}, reference=-REFERENCE_HEIGHT)
+    assert post.main(["powerup_gain", "--dir", str(tmp_path)]) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_powerup_gain_fails_on_a_reference_before_the_gates_settle(tmp_path, capsys):
+    write_powerup_gain(tmp_path, {20: 100.0, 40: 100.0}, gate_error=-0.6 * math.exp(19.5) * 5e-3 / 0.6)
+    assert post.main(["powerup_gain", "--dir", str(tmp_path)]) != 0
+    assert "reference" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("gains", [{}, {20: 100.0, 21: 100.0}, {20: 100.0, 389: 100.0}])
+def test_powerup_gain_fails_without_early_hits_or_on_hits_too_close(tmp_path, capsys, gains):
+    write_powerup_gain(tmp_path, gains)
+    assert post.main(["powerup_gain", "--dir", str(tmp_path)]) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_powerup_gain_fails_on_a_record_that_ends_at_the_reference(tmp_path):
+    write_powerup_gain(tmp_path, {20: 100.0, 40: 100.0})
+    record = measure.read_table(tmp_path / "powerup_gain.dat")
+    kept = record["time"] < REFERENCE_START + 20e-9
+    write_record(tmp_path / "powerup_gain.dat", "time", record["time"][kept],
+                 **{name: values[kept] for name, values in record.items() if name != "time"})
+    assert post.main(["powerup_gain", "--dir", str(tmp_path)]) != 0
+
+
+def test_powerup_gain_fails_on_a_missing_record(tmp_path):
+    shutil.copy(CASES / "powerup_run.log", tmp_path / "run.log")
+    assert post.main(["powerup_gain", "--dir", str(tmp_path)]) != 0
+
+
+def test_powerup_gain_fails_on_a_garbled_record(tmp_path):
+    shutil.copy(CASES / "powerup_run.log", tmp_path / "run.log")
+    shutil.copy(CASES / "garbled_powerup_gain.dat", tmp_path / "powerup_gain.dat")
+    assert post.main(["powerup_gain", "--dir", str(tmp_path)]) != 0
+
+
+def test_powerup_gain_fails_without_a_log(tmp_path):
+    write_powerup_gain(tmp_path, {20: 100.0, 40: 100.0}, log=None)
+    assert post.main(["powerup_gain", "--dir", str(tmp_path)]) != 0
+
+
+def test_powerup_gain_fails_on_a_transient_operating_point(tmp_path):
+    write_powerup_gain(tmp_path, {20: 100.0, 40: 100.0})
+    with open(tmp_path / "run.log", "a") as log:
+        log.write("Note: Transient op started\nNote: Transient op finished successfully\n")
+    assert post.main(["powerup_gain", "--dir", str(tmp_path)]) != 0
+
+
 # CHARGE SWEEP
 
 def sweep_record(time, height, residual, dip=0.0):

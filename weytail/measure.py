@@ -97,17 +97,45 @@ def peak(time, value, start):
     index = after[int(np.argmax(np.abs(excursion)))]
     if index in (after[0], len(time) - 1):
         raise MeasurementError("extreme at the edge of the record")
-    left, middle, right = value[index - 1:index + 2] - base
-    t_left, t_middle, t_right = time[index - 1:index + 2]
-    denominator = (t_middle - t_left) * (t_middle - t_right) * (t_left - t_right)
-    a = (t_right * (middle - left) + t_middle * (left - right) + t_left * (right - middle)) / denominator
-    b = (t_right ** 2 * (left - middle) + t_middle ** 2 * (right - left) + t_left ** 2 * (middle - right)) / denominator
-    c = middle - a * t_middle ** 2 - b * t_middle
+    return _vertex(time, value - base, index, start)
+
+
+def hit_peak(time, value, start, span, floor=0.0):
+    """Signed extreme within span after a hit, as (time from the hit, height above the level just before it).
+
+    An excursion of at most floor is no pulse, and is given as it is wherever it lies, so a channel that
+    does not respond reads near zero. A larger extreme on the edge of the window is a pulse whose peak the
+    window misses, and is refused.
+    """
+    base = baseline(time, value, start)
+    if time[-1] < start + span:
+        raise MeasurementError(f"record ends before {start + span:g} s")
+    window = np.nonzero((time >= start) & (time <= start + span))[0]
+    if len(window) < 5:
+        raise MeasurementError(f"{len(window)} samples within {span:g} s after the hit")
+    index = window[int(np.argmax(np.abs(value[window] - base)))]
+    if index in (window[0], window[-1]):
+        if abs(value[index] - base) <= floor:
+            return float(time[index] - start), float(value[index] - base)
+        raise MeasurementError(f"extreme at the edge of the {span:g} s window, so its peak is not in it")
+    return _vertex(time, value - base, index, start)
+
+
+def _vertex(time, level, index, start):
+    """Time from start and height of the parabola through the samples around index, or of the sample.
+
+    The parabola is fitted in time from the middle sample, because squares of absolute times late in a
+    long record cancel to a few digits.
+    """
+    left, middle, right = level[index - 1:index + 2]
+    before, after = time[index - 1] - time[index], time[index + 1] - time[index]
+    a = ((right - middle) / after - (left - middle) / before) / (after - before)
+    b = (left - middle) / before - a * before
     if a != 0:
         vertex = -b / (2 * a)
-        if t_left <= vertex <= t_right:
-            return vertex - start, a * vertex ** 2 + b * vertex + c
-    return t_middle - start, middle
+        if before <= vertex <= after:
+            return float(time[index] - start + vertex), float(middle - b * b / (4 * a))
+    return float(time[index] - start), float(middle)
 
 
 def level_at(time, value, when):

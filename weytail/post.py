@@ -145,26 +145,96 @@ def startup(args):
 POWERUP_TRACES = {"cm": ("cm_final_v", 1.0), "diff": ("diff_final_mv", 1e3), "gate": ("gate_final_v", 1.0)}
 
 
-def powerup(args):
+def clean_log(folder):
     # The working values come from the deck's operating point, so one that fell back to a transient is refused.
-    log = Path(args.dir) / "run.log"
+    log = Path(folder) / "run.log"
     if not log.is_file():
         raise measure.MeasurementError(f"{log}: no such file")
     found, _ = logscan.scan(log.read_text(errors="replace").splitlines())
     if found:
         raise measure.MeasurementError(f"{log} shows a hazard: {found[0]}")
 
+
+def single_value(record, name):
+    values = measure.column(record, name)
+    if np.ptp(values) != 0:
+        raise measure.MeasurementError(f"{name} is not one value")
+    return float(values[0])
+
+
+def powerup(args):
+    clean_log(args.dir)
     record = table(args.dir, "powerup.dat")
     figures = []
     for trace, (final, scale) in POWERUP_TRACES.items():
-        working = measure.column(record, f"{trace}_working")
-        if np.ptp(working) != 0:
-            raise measure.MeasurementError(f"powerup.dat: {trace}_working is not one value")
+        working = single_value(record, f"{trace}_working")
         try:
-            settle = measure.band_exit(record["time"], measure.column(record, trace), working[0], args.band, args.hold)
+            settle = measure.band_exit(record["time"], measure.column(record, trace), working, args.band, args.hold)
         except measure.MeasurementError as error:
             raise measure.MeasurementError(f"{trace}: {error}") from None
-        figures += [(f"{trace}_settle_us", 1e6 * settle), (final, scale * working[0])]
+        figures += [(f"{trace}_settle_us", 1e6 * settle), (final, scale * working)]
+    for name, value in figures:
+        show(name, value)
+
+
+HIT_SPAN = 50e-9  # window for each hit's peak
+HIT_SPACING = 1.5e-6  # the 163 ns ion tail is down to 1e-4 of its start
+
+
+def hit_starts(time, current):
+    """Last sample before each rise of the hit current through half its largest value."""
+    largest = float(np.max(current))
+    if not largest > 0:
+        raise measure.MeasurementError("the hit current shows no hit")
+    above = current > largest / 2
+    return time[np.nonzero(above[1:] & ~above[:-1])[0]]
+
+
+def powerup_gain(args):
+    clean_log(args.dir)
+    record = table(args.dir, "powerup_gain.dat")
+    time, diff, gate = record["time"], measure.column(record, "diff"), measure.column(record, "gate")
+    working = single_value(record, "gate_working")
+    starts = hit_starts(time, measure.column(record, "hit"))
+    if len(starts) < 2:
+        raise measure.MeasurementError(f"{len(starts)} hit in the record, where early hits and a reference are needed")
+    close = np.nonzero(np.diff(starts) < HIT_SPACING)[0]
+    if len(close):
+        first, second = starts[close[0]:close[0] + 2]
+        raise measure.MeasurementError(f"hits at {1e6 * first:.4g} and {1e6 * second:.4g} us are closer than "
+                                       f"{1e6 * HIT_SPACING:g} us, so one tail reaches the next hit")
+    *early, reference = starts
+
+    # Reference hit, the last one
+    offset = measure.level_at(time, gate, reference) - working
+    if abs(offset) > args.band:
+        raise measure.MeasurementError(f"integrator_a's gates are {1e3 * offset:+.3g} mV off their bias at the "
+                                       f"reference hit ({1e6 * reference:.4g} us), so it is no settled reference")
+    try:
+        _, height = measure.hit_peak(time, diff, reference, HIT_SPAN)
+    except measure.MeasurementError as error:
+        raise measure.MeasurementError(f"reference hit: {error}") from None
+    if not height > 0:
+        raise measure.MeasurementError(f"the reference hit gives {1e3 * height:.4g} mV, no positive pulse")
+
+    # Early hits against it, named by their time to 0.1 us, which is the deck's t0 within a sample
+    figures, gains = [], []
+    hit_us = [round(1e6 * start, 1) for start in early]
+    for start, when in zip(early, hit_us):
+        name = f"{when:g}".replace(".", "p")
+        try:
+            _, peak = measure.hit_peak(time, diff, start, HIT_SPAN, args.gain_band / 100 * height)
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"hit at {1e6 * start:.4g} us: {error}") from None
+        gains.append(100 * peak / height)
+        figures += [(f"gain_{name}us_pct", gains[-1]),
+                    (f"gate_{name}us_mv", 1e3 * (measure.level_at(time, gate, start) - working))]
+    outside = [index for index, gain in enumerate(gains) if abs(gain - 100) > args.gain_band]
+    if outside and outside[-1] == len(early) - 1:
+        raise measure.MeasurementError(f"the last early hit, at {1e6 * early[-1]:.4g} us, gives {gains[-1]:.4g}% "
+                                       f"of the reference, so the gain is not seen to settle")
+    settle = hit_us[outside[-1] + 1] if outside else hit_us[0]
+    figures += [("reference_mv", 1e3 * height), ("gain_settle_us", settle)]
     for name, value in figures:
         show(name, value)
 
@@ -194,7 +264,8 @@ def loops(args):
 
 
 BENCHES = {"pulse": pulse, "residual": residual, "charge_sweep": charge_sweep, "noise": noise, "zin": zin,
-           "psrr": psrr, "power": power, "startup": startup, "loops": loops, "powerup": powerup}
+           "psrr": psrr, "power": power, "startup": startup, "loops": loops, "powerup": powerup,
+           "powerup_gain": powerup_gain}
 
 
 def main(argv=None):
@@ -208,8 +279,11 @@ def main(argv=None):
     parser.add_argument("--records", nargs="+", default=["startup_fast.dat", "startup_slow.dat"])
     parser.add_argument("--tolerance", type=float, default=0.02)
     parser.add_argument("--floor", type=quantity, default=10e-3, help="startup: least working level across the core resistor")
-    parser.add_argument("--band", type=quantity, default=1e-3, help="powerup: half-width of the settling band")
+    parser.add_argument("--band", type=quantity, default=1e-3,
+                        help="powerup: half-width of the settling band; powerup_gain: gate offset at the reference")
     parser.add_argument("--hold", type=quantity, default=50e-6, help="powerup: least time inside the band at the end")
+    parser.add_argument("--gain-band", type=float, default=1.0,
+                        help="powerup_gain: half-width of the band around the reference hit's peak, in %%")
     args = parser.parse_args(argv)
     try:
         BENCHES[args.bench](args)
