@@ -63,14 +63,19 @@ crossings:
 	  signoff sim benches/crossings.toml $$bench --corner $$corner 2>&1 | tee -a $(RECORDS)/crossings.txt; \
 	done; done
 
-# A failed corner still leaves its lines in the log, and the target fails once both corners have run.
+# The settling and gain benches at both corners in one call. A failed run still leaves its lines in the
+# log, and the target fails once the records that exist are copied.
+POWERUP_RUN := signoff sim benches/records.toml powerup powerup_gain --corner typ,slow -j 2
+POWERUP_SIM := build/signoff/records.sim.powerup+powerup_gain/spec
+
 powerup: SHELL := /bin/bash
 powerup:
 	@mkdir -p $(RECORDS); rm -f $(RECORDS)/powerup.txt $(RECORDS)/powerup_*.dat
-	@set -o pipefail; failed=0; for corner in typ slow; do \
-	  signoff sim benches/records.toml powerup --corner $$corner 2>&1 | tee -a $(RECORDS)/powerup.txt || failed=1; \
-	  cp build/signoff/records.sim.powerup/spec/powerup/$$corner/powerup.dat $(RECORDS)/powerup_$$corner.dat || failed=1; \
-	done; exit $$failed
+	@{ echo "$(POWERUP_RUN)"; date -u +"started %Y-%m-%d %H:%M UTC"; } > $(RECORDS)/powerup.txt
+	@set -o pipefail; failed=0; $(POWERUP_RUN) 2>&1 | tee -a $(RECORDS)/powerup.txt || failed=1; \
+	for corner in typ slow; do for bench in powerup powerup_gain; do \
+	  cp $(POWERUP_SIM)/$$bench/$$corner/$$bench.dat $(RECORDS)/$${bench}_$$corner.dat || failed=1; \
+	done; done; exit $$failed
 
 dc-table:
 	@mkdir -p $(RECORDS)
