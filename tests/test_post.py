@@ -267,7 +267,7 @@ REFERENCE_HEIGHT = 83e-3
 
 def gain_time(starts):
     coarse = np.arange(1, 8001) * 50e-9
-    fine = [start + np.arange(-20, 1001) * 50e-12 for start in starts]
+    fine = [start + np.append(np.arange(-20, 1001) * 50e-12, 1e-12) for start in starts]
     return np.unique(np.round(np.concatenate([coarse, *fine]), 15))
 
 
@@ -278,17 +278,20 @@ def hit_shape(time, start):
 
 def write_powerup_gain(folder, gains, reference=REFERENCE_HEIGHT, gate_error=-0.6, responses=None,
                        log=CASES / "powerup_run.log"):
-    """Hits at the keys of gains (in us) with those heights in % of the reference, which is the last hit."""
+    """Hits at the keys of gains (in us) with those heights in % of the reference, which is the last hit.
+
+    responses maps further hit times (in us) to the output that each gives, a function of the time since it.
+    """
     starts = [1e-6 * start for start in gains] + [REFERENCE_START]
     time = gain_time(starts + [1e-6 * start for start in responses or {}])
     diff = 1e-4 + 2e-4 * np.exp(-time / 20e-6)
     hit = np.zeros_like(time)
     for start, height in zip(starts, [REFERENCE_HEIGHT * gain / 100 for gain in gains.values()] + [reference]):
         diff += height * hit_shape(time, start)
-        hit[(time > start) & (time <= start + 100e-12)] = 8.5e-6
+        hit[(time > start + 0.5e-12) & (time <= start + 100e-12)] = 8.5e-6
     for start, response in (responses or {}).items():
         diff += response(time - 1e-6 * start)
-        hit[(time > 1e-6 * start) & (time <= 1e-6 * start + 100e-12)] = 8.5e-6
+        hit[(time > 1e-6 * start + 0.5e-12) & (time <= 1e-6 * start + 100e-12)] = 8.5e-6
     gate = 0.73 + gate_error * np.exp(-time / 20e-6)
     write_record(folder / "powerup_gain.dat", "time", time, diff=diff, hit=hit, gate=gate,
                  gate_working=np.full_like(time, 0.73))
@@ -301,11 +304,15 @@ def test_powerup_gain_of_known_hits(tmp_path, capsys):
     write_powerup_gain(tmp_path, gains)
     assert post.main(["powerup_gain", "--dir", str(tmp_path)]) == 0
     printed = figures(capsys)
-    assert len(printed) == 2 * len(gains) + 2
+    assert len(printed) == 3 * len(gains) + 2
+    assert "peak_5us_ns" not in printed
     for start, gain in gains.items():
         assert printed[f"gain_{start}us_pct"] == pytest.approx(gain, abs=1e-3)
         assert printed[f"gate_{start}us_mv"] == pytest.approx(-600 * math.exp(-start / 20), rel=1e-5)
+        if gain:
+            assert printed[f"peak_{start}us_ns"] == pytest.approx(9, abs=0.01)
     assert printed["reference_mv"] == pytest.approx(83, abs=1e-4)
+    assert printed["reference_ns"] == pytest.approx(9, abs=0.01)
     assert printed["gain_settle_us"] == pytest.approx(40)
 
 
@@ -345,7 +352,8 @@ def test_powerup_gain_fails_on_a_negative_reference(tmp_path, capsys):
 
 
 def test_powerup_gain_fails_on_a_reference_before_the_gates_settle(tmp_path, capsys):
-    write_powerup_gain(tmp_path, {20: 100.0, 40: 100.0}, gate_error=-0.6 * math.exp(19.5) * 5e-3 / 0.6)
+    # 5 mV off at 390 us
+    write_powerup_gain(tmp_path, {20: 100.0, 40: 100.0}, gate_error=-5e-3 * math.exp(19.5))
     assert post.main(["powerup_gain", "--dir", str(tmp_path)]) != 0
     assert "reference" in capsys.readouterr().err
 

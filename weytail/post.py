@@ -211,30 +211,34 @@ def powerup_gain(args):
         raise measure.MeasurementError(f"integrator_a's gates are {1e3 * offset:+.3g} mV off their bias at the "
                                        f"reference hit ({1e6 * reference:.4g} us), so it is no settled reference")
     try:
-        _, height = measure.hit_peak(time, diff, reference, HIT_SPAN)
+        peak_time, height = measure.hit_peak(time, diff, reference, HIT_SPAN)
     except measure.MeasurementError as error:
         raise measure.MeasurementError(f"reference hit: {error}") from None
     if not height > 0:
         raise measure.MeasurementError(f"the reference hit gives {1e3 * height:.4g} mV, no positive pulse")
 
-    # Early hits against it, named by their time to 0.1 us, which is the deck's t0 within a sample
+    # Early hits against it, named by their time to 0.1 us, which is the deck's t0 within a sample. A hit
+    # that gives no more than the band has no pulse, so it gets no peaking time.
+    floor = args.gain_band / 100 * height
     figures, gains = [], []
     hit_us = [round(1e6 * start, 1) for start in early]
     for start, when in zip(early, hit_us):
         name = f"{when:g}".replace(".", "p")
         try:
-            _, peak = measure.hit_peak(time, diff, start, HIT_SPAN, args.gain_band / 100 * height)
+            delay, peak = measure.hit_peak(time, diff, start, HIT_SPAN, floor)
         except measure.MeasurementError as error:
             raise measure.MeasurementError(f"hit at {1e6 * start:.4g} us: {error}") from None
         gains.append(100 * peak / height)
         figures += [(f"gain_{name}us_pct", gains[-1]),
                     (f"gate_{name}us_mv", 1e3 * (measure.level_at(time, gate, start) - working))]
+        if abs(peak) > floor:
+            figures.append((f"peak_{name}us_ns", 1e9 * delay))
     outside = [index for index, gain in enumerate(gains) if abs(gain - 100) > args.gain_band]
     if outside and outside[-1] == len(early) - 1:
         raise measure.MeasurementError(f"the last early hit, at {1e6 * early[-1]:.4g} us, gives {gains[-1]:.4g}% "
                                        f"of the reference, so the gain is not seen to settle")
     settle = hit_us[outside[-1] + 1] if outside else hit_us[0]
-    figures += [("reference_mv", 1e3 * height), ("gain_settle_us", settle)]
+    figures += [("reference_mv", 1e3 * height), ("reference_ns", 1e9 * peak_time), ("gain_settle_us", settle)]
     for name, value in figures:
         show(name, value)
 
