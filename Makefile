@@ -64,18 +64,19 @@ crossings:
 	done; done
 
 # The settling and gain benches at both corners in one call. A failed run still leaves its lines in the
-# log, and the target fails once the records that exist are copied.
+# printout, which starts with the command and ends with its exit status as make datasheet reads it.
 POWERUP_RUN := signoff sim benches/records.toml powerup powerup_gain --corner typ,slow -j 2
 POWERUP_SIM := build/signoff/records.sim.powerup+powerup_gain/spec
 
 powerup: SHELL := /bin/bash
 powerup:
-	@mkdir -p $(RECORDS); rm -f $(RECORDS)/powerup.txt $(RECORDS)/powerup_*.dat
-	@{ echo "$(POWERUP_RUN)"; date -u +"started %Y-%m-%d %H:%M UTC"; } > $(RECORDS)/powerup.txt
+	@mkdir -p $(RECORDS); rm -rf $(RECORDS)/powerup.txt $(RECORDS)/powerup_*.dat $(RECORDS)/powerup $(RECORDS)/powerup_gain
+	@echo "$(POWERUP_RUN)" > $(RECORDS)/powerup.txt
 	@set -o pipefail; failed=0; $(POWERUP_RUN) 2>&1 | tee -a $(RECORDS)/powerup.txt || failed=1; \
-	for corner in typ slow; do for bench in powerup powerup_gain; do \
-	  cp $(POWERUP_SIM)/$$bench/$$corner/$$bench.dat $(RECORDS)/$${bench}_$$corner.dat || failed=1; \
-	done; done; exit $$failed
+	for bench in powerup powerup_gain; do cp -rp $(POWERUP_SIM)/$$bench $(RECORDS)/$$bench || failed=1; \
+	  for corner in typ slow; do \
+	    cp $(POWERUP_SIM)/$$bench/$$corner/$$bench.dat $(RECORDS)/$${bench}_$$corner.dat || failed=1; \
+	  done; done; echo "exit status $$failed" >> $(RECORDS)/powerup.txt; exit $$failed
 
 dc-table:
 	@mkdir -p $(RECORDS)
@@ -147,8 +148,8 @@ model: layout-gds
 	@{ $(MODEL_RUN) 2>&1; echo "exit status $$?"; } | tee -a $(RECORDS)/model.txt
 	@tail -n 1 $(RECORDS)/model.txt | grep -qx "exit status 0" || \
 	  { echo "make $@: the model benches failed, see $(RECORDS)/model.txt" >&2; exit 1; }
-	cp build/signoff/weytail.sim.model/spec/model/typ/model_compare.dat $(RECORDS)/model_compare_typ.dat
-	cp build/signoff/weytail.sim.rate/spec/rate/typ/rate_baseline.dat $(RECORDS)/rate_baseline_typ.dat
+	cp build/signoff/weytail.sim.model+rate/spec/model/typ/model_compare.dat $(RECORDS)/model_compare_typ.dat
+	cp build/signoff/weytail.sim.model+rate/spec/rate/typ/rate_baseline.dat $(RECORDS)/rate_baseline_typ.dat
 
 clean:
 	rm -rf build

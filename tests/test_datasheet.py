@@ -312,3 +312,39 @@ def test_a_log_with_a_transient_operating_point_fails(tmp_path):
     (tmp_path / "typ" / "run.log").write_text("Warning: transient op started\n")
     with pytest.raises(datasheet.DatasheetError, match="transient op"):
         datasheet.clean_logs(tmp_path)
+
+
+# POWER-UP
+
+def powerup_records(root, gains):
+    records = root / "build" / "records"
+    records.mkdir(parents=True)
+    (records / "powerup.txt").write_text("signoff sim benches/records.toml powerup powerup_gain --corner typ,slow\n"
+                                         "powerup typ: cm_settle_us=2.5\nexit status 0\n")
+    for index, corner in enumerate(("typ", "slow")):
+        bench(records / "powerup" / corner, {"cm_settle_us": 2.5 + index, "diff_settle_us": 1.0 + index,
+                                             "gate_settle_us": 120 + 70 * index}, "post.log")
+        bench(records / "powerup_gain" / corner,
+              {**{f"gain_{name}us_pct": value for name, value in gains[corner].items()},
+               "gain_settle_us": 15 + 20 * index, "reference_mv": 83}, "post.log")
+    return records
+
+
+def test_powerup_section_plots_the_gain_against_hit_time(sheet, tmp_path):
+    sheet, drawn, _ = sheet
+    powerup_records(tmp_path, {"typ": {"20": 99.5, "5": 0.0, "10p5": 50.0}, "slow": {"30": 101.6, "40": 99.5}})
+    text = sheet.powerup()
+    (out, panels, _), = drawn
+    assert out.name == "datasheet_powerup.png"
+    (typ_times, typ_gains, _), (slow_times, slow_gains, _) = panels[0].lines
+    assert list(typ_times) == [5.0, 10.5, 20.0] and list(typ_gains) == [0.0, 50.0, 99.5]
+    assert list(slow_times) == [30.0, 40.0]
+    assert "| typ | 2.5 | 1 | 120 | 15 |" in text
+    assert "| slow | 3.5 | 2 | 190 | 35 |" in text
+
+
+def test_powerup_section_needs_the_early_hits(sheet, tmp_path):
+    sheet, _, _ = sheet
+    powerup_records(tmp_path, {"typ": {}, "slow": {"30": 101.6}})
+    with pytest.raises(datasheet.DatasheetError):
+        sheet.powerup()

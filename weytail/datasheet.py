@@ -17,6 +17,9 @@ import numpy as np
 from . import blocks, logscan, measure, plots
 from .post import CHARGES_FC
 
+POWERUP_CORNERS = ("typ", "slow")
+HIT_GAIN = re.compile(r"gain_([0-9p]+)us_pct")
+
 # Benches whose figures come from the model, and what each compares it with.
 MODEL_BENCHES = {"model": "model against the {netlist}", "rate": "model"}
 FIT_BLOCKS = ("rin", "preamp", "integrator_a", "integrator_b", "canceller", "restorer", "loop")
@@ -447,13 +450,15 @@ loads. The specification's table names the netlist of each row.
         for key, what in ((CHANNEL_CONFIG, "every row of the specification"),
                           (CORE_CONFIG, "the drawn canceller: DRC, LVS, extraction and the residual spread"),
                           ("charge_sweep", "residual and undershoot from 2 to 60 fC, code 4"),
-                          ("zin", "input impedance with mismatch")):
+                          ("zin", "input impedance with mismatch"),
+                          ("powerup", "settling and gain after a supply ramp, typ and slow")):
             run = self.run(key)[0]
             rows.append([f"`{run.command}`", f"{run.finished:%Y-%m-%d %H:%M}", run.verdict or "not a sign-off", what])
         return f"""## Runs
 
 Every figure and table below names the run that made it. The sign-off runs are the last ones left under
-build/signoff/, and the records are those that `make datasheet-records` keeps under build/records/. The
+build/signoff/, and the records are those that `make datasheet-records` and `make powerup` keep under
+build/records/. The
 crossings of the specification's ranges (`make crossings`) and the block benches are not part of this
 datasheet.
 
@@ -875,8 +880,47 @@ own gain at 25 fC.
 *Rate figures, model, printed by the rate bench of {run.names()}.*
 """
 
+    # POWER-UP
+
+    def powerup(self):
+        run = self.run("powerup")[0]
+        rows, gains = [], []
+        for corner in POWERUP_CORNERS:
+            settling = bench_folder(run, "powerup", corner)
+            recovery = bench_folder(run, "powerup_gain", corner)
+            settled, recovered = printed(settling, "post.log"), printed(recovery, "post.log")
+            hits = sorted((float(match[1].replace("p", ".")), value) for name, value in recovered.items()
+                          if (match := HIT_GAIN.fullmatch(name)))
+            if not hits:
+                raise DatasheetError(f"{recovery / 'post.log'}: prints no gain of an early hit")
+            times, values = zip(*hits)
+            gains.append((times, values, {"color": plots.colour(corner), "marker": "o", "markersize": 3,
+                                          "label": corner}))
+            rows.append([corner] + [number(figure(settled, name, settling, "post.log"))
+                                    for name in ("cm_settle_us", "diff_settle_us", "gate_settle_us")]
+                        + [number(figure(recovered, "gain_settle_us", recovery, "post.log"))])
+        label = source(settling)
+        self.draw("datasheet_powerup.png", [plots.Panel("25 fC hits after a 1 us supply ramp", "hit time (us)",
+                                                        "peak (% of a hit at 390 us)", gains,
+                                                        levels=[(99, "-1%"), (101, "+1%")])],
+                  run.footer(label))
+        return f"""## Power-up
+
+The supply ramps from zero to vdd in 1 us at code 4. The settling times are the last exit of each trace
+from a 1 mV band around its working value, counted from the start of the ramp. The gain is the peak of a
+25 fC hit at each time in % of a hit at 390 us, when every node has settled. The channel gives no pulse
+until its preamps have started, about 10 us after the ramp at typ and 20 us at slow.
+
+{image("datasheet_powerup.png", "Gain after power-up", f"Gain after power-up, {label}, {run.names()}.")}
+
+{markdown_table(["Corner", "Output CM (us)", "Differential output (us)", "integrator_a gates (us)",
+                 "Gain within 1% from (us)"], rows)}
+
+*Power-up figures, {label}, printed by the powerup and powerup_gain benches of {run.names()}.*
+"""
+
     SECTIONS = ("design", "runs", "corner_table", "specification", "pulse", "charge", "small_signal", "noise",
-                "trim", "layout", "model", "rate")
+                "trim", "layout", "powerup", "model", "rate")
 
     def build(self):
         """The datasheet's text, its plots written to plots_dir; every failed section's message is raised at once."""
