@@ -154,9 +154,14 @@ the run's result.
        of rhigh times cmim the time constant is 10 to 28 us, so the channel needs 45 to 120 us to settle
        after power-up, which no bench shows.
      - channel start-up (no row)
-     - Not fixed. A precharge across each coupling resistor during start-up is the suggested fix. Listed
-       in signoff/pending.
-     - not run
+     - Measured, not changed. The gates' offset costs little gain, because integrator_a's pair has a
+       current-source tail. What delays the channel is the preamps' own start: their load-gate filters
+       (4.9 and 8.7 us) hold the drains low, and the feedback charges the 4.7 nF couplings before the input
+       stage takes over, so a precharge across integrator_a's coupling resistors would not shorten it.
+     - power-up benches (make powerup, doc/notes/channel.md), 2026-12-22, 03:03 UTC, canceller extracted.
+       Result: no pulse until about 10 us (typ) and 20 us (slow) after the ramp; the gain is within 1% from
+       15 us (typ) and 35 us (slow); the outputs settle within 1 mV in 2.5 and 3.5 us; integrator_a's gates
+       in 120 and 189 us (time constant 18.9 and 30.0 us, so slow lies beyond the estimate).
 
 Review of the first transistor cut
 ----------------------------------

@@ -69,9 +69,10 @@ Behind the restorer, the residual bench reads an undershoot of 30.9% (26.5% at s
 peak at 2 fC, inside the baseline loop's linear zone, and 5.31 mV or 1.68 fC (3.97 to 7.66 mV over the
 corners) at 60 fC, where the transconductor slews. The loop's fitted in-zone time constant is 17.7 ns at
 typ, 24.6 ns at slow and 12.9 ns at fast. Under 1000 Landau-like hits at 2 MHz the model's baseline between
-hits moves by under 0.014 fC with a spread under 0.071 fC rms (doc/notes/model.md). After a supply ramp the
-outputs settle within 1 mV in 3.5 us at slow, and integrator_a's gates in 120 us (typ) to 189 us (slow)
-(`make powerup`, doc/notes/channel.md).
+hits moves by under 0.014 fC with a spread under 0.071 fC rms (doc/notes/model.md). After a 1 us supply ramp the
+channel gives its gain within 1% from 15 us (typ) and 35 us (slow), once the preamps have started, and
+integrator_a's gates come within 1 mV of their bias after 120 us (typ) and 189 us (slow) (`make powerup`,
+doc/notes/channel.md).
 
 The drawn canceller occupies 37,385 um2 with 997 fF of extracted wiring capacitance
 (canceller.area_um2 and canceller.wiring_fF from `signoff run signoff/weytail_canceller.toml`, which ends
