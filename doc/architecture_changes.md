@@ -64,3 +64,15 @@ figures and the design failures behind them.
   PMOS gate node down while the NMOS gate node is low. Its NMOS core is cascoded and its gate nodes carry
   capacitors to their rails, so its outputs follow the supply less. It gives about 7 to 14 uA to each
   block over the corners.
+
+## Model
+
+- The model keeps one state for each shaping pole, the 13.2 ns zero with the 1.15 ns-class pole and the
+  163 ns zero with the 58.82 ns pole, and adds three where the transistors differ from the plan's blocks:
+  a second preamp pole (the loop and the follower, 1.7 and 0.7 ns at typ), integrator_a's 20 us input
+  coupling, and in the restorer one pole behind the tanh for the sense stage and the mirrors with a
+  right-half-plane zero of the baseline reference. Without the second preamp pole the model's 25 fC peak
+  read 3.8% low at typ, and without the loop's pole and zero its undershoot took the wrong shape
+  (doc/notes/model.md).
+- The restorer's zone, current limit and feedback gain are read in the channel with the loop held open,
+  not on the restorer's block deck, whose input common mode predates the canceller's lower output.

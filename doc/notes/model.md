@@ -16,7 +16,9 @@ is the restorer's tanh. OpenVAF is continuous-time only, so the model uses no ev
 | canceller | canc_net, canc | gain_c with the 163 ns zero and 58.82 ns pole at the code, then the pair's pole |
 | restorer | out, mirror, stored | gain_r with its pole, less feedback times the stored voltage; the output drives a tanh transconductor of the zone and current limit, one pole behind it, charging c_integrator |
 
-The output is vcm plus and minus half of `out` on outp and outn.
+The output is vcm plus and minus half of `out` on outp and outn. `make model` compiles the model into
+build/model/channel.osdi, which any deck can load with `pre_osdi`, and runs the model and rate benches at
+typ, keeping their records under build/records/.
 
 ## Parameters
 
