@@ -276,7 +276,7 @@ Review of the model
 
 The Verilog-A model (doc/notes/model.md) was compared with the transistor channel by the model bench at
 every corner, and its block fits were read against the responses they came from. The results below come
-from ``signoff run signoff/weytail.toml`` of 2026-12-22, 02:44 UTC, with the canceller extracted. The
+from ``signoff run signoff/weytail.toml`` of 2026-12-22, 03:10 UTC, with the canceller extracted. The
 table keeps where the model departs from the transistors, which figures that limits, and what covers it.
 
 .. list-table::
@@ -290,11 +290,11 @@ table keeps where the model departs from the transistors, which figures that lim
      - Covered by
    * - M1
      - The model's stages are linear, so it lacks the restorer's compression (4% at 60 fC) and any stage
-       saturation. Its 25 fC peak reads high by 1.47, 2.68 and 0.59% at typ, slow and fast.
+       saturation. Its 25 fC peak reads high by 1.47, 2.68 and 0.58% at typ, slow and fast.
      - model_agreement margin
      - Accepted inside the 5% row. The rate bench redraws charges above 120 fC, and the model is not used
        above 60 fC for any figure of the specification.
-     - model bench at every corner (model_agreement). Result: 0.59 to 2.68%.
+     - model bench at every corner (model_agreement). Result: 0.58 to 2.68%.
    * - M2
      - After a slewing pulse the model's undershoot is shallower: 3.70 against 4.37 mV at typ, 2.66 against
        2.78 mV at slow and 5.09 against 6.11 mV at fast (25 fC), and 4.58 against 5.31 mV at 60 fC at typ.

@@ -34,7 +34,7 @@ OpenROAD flow or logic fault.
 ## Results
 
 The datasheet (doc/datasheet.md, written by `make datasheet`) holds every figure with its plots. The table
-below comes from `signoff run signoff/weytail.toml` of 2026-12-22, 02:44 to 02:52 UTC, and from
+below comes from `signoff run signoff/weytail.toml` of 2026-12-22, 03:10 to 03:16 UTC, and from
 `signoff run signoff/weytail_canceller.toml` after it. Every row simulates the canceller as its extraction
 (capacitance only) inside the channel, whose other blocks are schematics with estimated wire loads. Worst is
 over typ, slow and fast, and over 20 fixed-seed mismatch samples at each corner for supply rejection.

@@ -30,20 +30,22 @@ loads. The specification's table names the netlist of each row.
 ## Runs
 
 Every figure and table below names the run that made it. The sign-off runs are the last ones left under
-build/signoff/, and the records are those that `make datasheet-records` keeps under build/records/. The
+build/signoff/, and the records are those that `make datasheet-records` and `make powerup` keep under
+build/records/. The
 crossings of the specification's ranges (`make crossings`) and the block benches are not part of this
 datasheet.
 
 | Command | Finished (UTC) | Verdict | Content |
 |---|---|---|---|
-| `signoff run signoff/weytail.toml` | 2026-12-22 02:51 | FAIL | every row of the specification |
-| `signoff run signoff/weytail_canceller.toml` | 2026-12-22 02:53 | PASS | the drawn canceller: DRC, LVS, extraction and the residual spread |
+| `signoff run signoff/weytail.toml` | 2026-12-22 03:16 | OPEN | every row of the specification |
+| `signoff run signoff/weytail_canceller.toml` | 2026-12-22 03:17 | PASS | the drawn canceller: DRC, LVS, extraction and the residual spread |
 | `signoff sim benches/records.toml charge_sweep --corner typ,slow,fast -j 3` | 2026-12-22 02:57 | not a sign-off | residual and undershoot from 2 to 60 fC, code 4 |
 | `signoff sim benches/records.toml zin --corner typ,slow,fast --samples 5 -j 3` | 2026-12-22 02:57 | not a sign-off | input impedance with mismatch |
+| `signoff sim benches/records.toml powerup powerup_gain --corner typ,slow -j 2` | 2026-12-22 03:12 | not a sign-off | settling and gain after a supply ramp, typ and slow |
 
 ## Corners
 
-From the pulse bench's decks in `signoff run signoff/weytail.toml` (finished 2026-12-22 02:51 UTC).
+From the pulse bench's decks in `signoff run signoff/weytail.toml` (finished 2026-12-22 03:16 UTC).
 
 | Corner | MOS | vdd | Temperature | Resistors | Capacitors |
 |---|---|---|---|---|---|
@@ -57,13 +59,13 @@ Each cell is the row's figure at that corner, and with mismatch the worst of the
 
 ### Channel
 
-From `signoff run signoff/weytail.toml` (finished 2026-12-22 02:51 UTC).
+From `signoff run signoff/weytail.toml` (finished 2026-12-22 03:16 UTC).
 
 | Row | Limit | Unit | typ | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|---|
 | peaking time at 25 fC, hit start to channel output peak, with the code that the corner's trim search picks; extracted core | 7 to 12 | ns | 9.531 | 11.25 | 7.941 | extracted core | met on the schematic |
-| \|r(60 fC) - r(2 fC)\|, r = cancellation stage output 100 ns after its peak in % of that peak, trim code 4 (before trim); extracted core | at most 1 | % | 0.006434 | 0.01768 | 0.001949 | extracted core | met on the schematic |
-| \|channel output 100 ns after its peak, less the level before the hit\| in % of the peak at 25 fC, with the code that the corner's trim search picks; extracted core | at most 2.5 | % | 0.5222 | 0.9624 | 0.02295 | extracted core | met on the schematic |
+| \|r(60 fC) - r(2 fC)\|, r = cancellation stage output 100 ns after its peak in % of that peak, trim code 4 (before trim); extracted core | at most 1 | % | 0.006434 | 0.01768 | 0.001947 | extracted core | met on the schematic |
+| \|channel output 100 ns after its peak, less the level before the hit\| in % of the peak at 25 fC, with the code that the corner's trim search picks; extracted core | at most 2.5 | % | 0.5222 | 0.9624 | 0.02294 | extracted core | met on the schematic |
 | electronics ENC at the channel output from .noise, referred to a delta charge at the input, straw ladder noiseless | at most 3000 | e rms | 1753 | 1586 | 1920 | extracted core | met on the schematic |
 | least \|v(in) / i(in)\| from 2 to 100 MHz, i(in) being the current into the input pin alone with the ladder attached | at least 225 | ohm | 280.7 | 287.7 | 285.5 | extracted core | met on the schematic |
 | largest \|v(in) / i(in)\| from 2 to 100 MHz, i(in) being the current into the input pin alone with the ladder attached | at most 375 | ohm | 291.7 | 313.1 | 303.5 | extracted core | met on the schematic |
@@ -75,9 +77,9 @@ From `signoff run signoff/weytail.toml` (finished 2026-12-22 02:51 UTC).
 | least phase margin of the channel's common-mode feedback loops | at least 60 | deg | 76.09 | 78.26 | 74.22 | extracted core | met on the schematic |
 | phase margin of the baseline restorer loop inside its linear zone | at least 60 | deg | 67.86 | 69.02 | 65.53 | extracted core | met on the schematic |
 | bias generator within 2% of its final current after a 1 us supply ramp | at most 10 | us | 0.985 | 1.323 | 1.074 | extracted core | met on the schematic |
-| \|model - transistors\| peak amplitude at 25 fC, model parameters from the same corner's block benches | at most 5 | % | 1.465 | 2.681 | 0.5877 | extracted core | met on the schematic |
+| \|model - transistors\| peak amplitude at 25 fC, model parameters from the same corner's block benches | at most 5 | % | 1.466 | 2.681 | 0.5841 | model against the extracted core | met on the schematic |
 | supply rejection, as psrr | at least 45 | dB | 26.83 (sample 11) | 23.92 (sample 11) | 25.62 (sample 1) | extracted core | missed on the schematic (stretch) |
-| \|mean baseline shift\| at the channel output, in fC of hit charge, Landau-like hits at 2 MHz, on the model | at most 0.5 | fC | 0.007305 | 0.01394 | 0.002827 | extracted core | met on the schematic (stretch) |
+| \|mean baseline shift\| at the channel output, in fC of hit charge, Landau-like hits at 2 MHz, on the model | at most 0.5 | fC | 0.007305 | 0.01394 | 0.002827 | model | met on the schematic (stretch) |
 | half-width of the restorer transconductor's linear zone at the channel output, 90% of its current over +-40 mV of output, read in the channel with the baseline loop held open | 7 to 28 | mV | 9.43 | 7.736 | 11.84 | extracted core | met on the schematic |
 | integrator_b's zero, fitted to its response in the channel at code 4 | 10 to 18 | ns | 13.34 | 16.23 | 11.06 | extracted core | met on the schematic |
 | canceller output common mode per volt of vdd, largest from 10 to 30 MHz, no mismatch | at most -21 | dB | -22.37 | -22.54 | -21.81 | extracted core | met on the schematic |
@@ -87,11 +89,11 @@ From `signoff run signoff/weytail.toml` (finished 2026-12-22 02:51 UTC).
 
 ### Drawn canceller
 
-From `signoff run signoff/weytail_canceller.toml` (finished 2026-12-22 02:53 UTC).
+From `signoff run signoff/weytail_canceller.toml` (finished 2026-12-22 03:17 UTC).
 
 | Row | Limit | Unit | typ | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| \|r(60 fC) - r(2 fC)\|, r = cancellation stage output 100 ns after its peak in % of that peak, trim code 4 (before trim), with the canceller extracted | at most 1 | % | 0.006434 | 0.01768 | 0.001949 | extracted core | met |
+| \|r(60 fC) - r(2 fC)\|, r = cancellation stage output 100 ns after its peak in % of that peak, trim code 4 (before trim), with the canceller extracted | at most 1 | % | 0.006434 | 0.01768 | 0.001947 | extracted core | met |
 
 ## Pulse
 
@@ -101,7 +103,7 @@ its peak, less the level before the hit, in % of the peak.
 
 ![25 fC hit](plots/datasheet_pulse.png)
 
-*25 fC hit at each corner, extracted core, pulse bench of `signoff run signoff/weytail.toml` (finished 2026-12-22 02:51 UTC).*
+*25 fC hit at each corner, extracted core, pulse bench of `signoff run signoff/weytail.toml` (finished 2026-12-22 03:16 UTC).*
 
 | Corner | Peak (mV) | Peaking time (ns) | Gain (mV/fC) | Residual (%) |
 |---|---|---|---|---|
@@ -109,7 +111,7 @@ its peak, less the level before the hit, in % of the peak.
 | slow | 90.08 | 11.29 | 3.603 | -1.371 |
 | fast | 72.74 | 7.924 | 2.909 | 0.1586 |
 
-*Pulse figures, extracted core, printed by the pulse bench of `signoff run signoff/weytail.toml` (finished 2026-12-22 02:51 UTC).*
+*Pulse figures, extracted core, printed by the pulse bench of `signoff run signoff/weytail.toml` (finished 2026-12-22 03:16 UTC).*
 
 ## Residual and undershoot against charge
 
@@ -121,7 +123,7 @@ the same deck settings.
 
 ![Residual against charge](plots/datasheet_residual.png)
 
-*Residual against charge, extracted core, from `signoff sim benches/records.toml charge_sweep --corner typ,slow,fast -j 3` (finished 2026-12-22 02:57 UTC), squares from `signoff run signoff/weytail.toml` (finished 2026-12-22 02:51 UTC).*
+*Residual against charge, extracted core, from `signoff sim benches/records.toml charge_sweep --corner typ,slow,fast -j 3` (finished 2026-12-22 02:57 UTC), squares from `signoff run signoff/weytail.toml` (finished 2026-12-22 03:16 UTC).*
 
 ![Undershoot against charge](plots/datasheet_undershoot.png)
 
@@ -148,7 +150,7 @@ differential output.
 
 ![Input impedance and supply rejection](plots/datasheet_zin_psrr.png)
 
-*Input impedance and supply rejection, extracted core. The runs without mismatch and the supply rejection samples are from `signoff run signoff/weytail.toml` (finished 2026-12-22 02:51 UTC), and the input impedance samples from `signoff sim benches/records.toml zin --corner typ,slow,fast --samples 5 -j 3` (finished 2026-12-22 02:57 UTC).*
+*Input impedance and supply rejection, extracted core. The runs without mismatch and the supply rejection samples are from `signoff run signoff/weytail.toml` (finished 2026-12-22 03:16 UTC), and the input impedance samples from `signoff sim benches/records.toml zin --corner typ,slow,fast --samples 5 -j 3` (finished 2026-12-22 02:57 UTC).*
 
 | Corner | Zin, 2 to 100 MHz (ohm) | Zin over 5 samples (ohm) | Supply rejection without mismatch (dB) | Worst of 20 samples (dB) |
 |---|---|---|---|---|
@@ -156,7 +158,7 @@ differential output.
 | slow | 287.7 to 313.1 | 282.2 to 312.9 | 59.43 | 23.92 (sample 11) |
 | fast | 285.5 to 303.5 | 284.8 to 320.3 | 58.82 | 25.62 (sample 1) |
 
-*Small-signal figures, extracted core, printed by the zin and psrr benches of `signoff run signoff/weytail.toml` (finished 2026-12-22 02:51 UTC), the input impedance
+*Small-signal figures, extracted core, printed by the zin and psrr benches of `signoff run signoff/weytail.toml` (finished 2026-12-22 03:16 UTC), the input impedance
 samples by `signoff sim benches/records.toml zin --corner typ,slow,fast --samples 5 -j 3` (finished 2026-12-22 02:57 UTC).*
 
 ## Noise
@@ -167,7 +169,7 @@ delta charge.
 
 ![Output noise density](plots/datasheet_noise.png)
 
-*Output noise density, extracted core, noise bench of `signoff run signoff/weytail.toml` (finished 2026-12-22 02:51 UTC).*
+*Output noise density, extracted core, noise bench of `signoff run signoff/weytail.toml` (finished 2026-12-22 03:16 UTC).*
 
 | Corner | Output noise (uV rms) | 0.1 fC delta peak (uV) | ENC (e rms) |
 |---|---|---|---|
@@ -175,7 +177,7 @@ delta charge.
 | slow | 6476 | 2548 | 1586 |
 | fast | 7927 | 2578 | 1920 |
 
-*Noise figures, extracted core, printed by the noise bench of `signoff run signoff/weytail.toml` (finished 2026-12-22 02:51 UTC).*
+*Noise figures, extracted core, printed by the noise bench of `signoff run signoff/weytail.toml` (finished 2026-12-22 03:16 UTC).*
 
 ## Trim
 
@@ -186,7 +188,7 @@ and fast the passives' spread lies beyond the trim range, so the search ends at 
 
 ![Trim search](plots/datasheet_trim.png)
 
-*Trim search, extracted core, trim bench of `signoff run signoff/weytail.toml` (finished 2026-12-22 02:51 UTC).*
+*Trim search, extracted core, trim bench of `signoff run signoff/weytail.toml` (finished 2026-12-22 03:16 UTC).*
 
 | Corner | Searched code | Late tail (%) | Channel residual (%) | Peaking time (ns) |
 |---|---|---|---|---|
@@ -194,17 +196,35 @@ and fast the passives' spread lies beyond the trim range, so the search ends at 
 | slow | 0 | 0.402 | 0.962 | 11.25 |
 | fast | 7 | 0.504 | 0.0229 | 7.941 |
 
-*Trim figures, extracted core, printed by the trim bench of `signoff run signoff/weytail.toml` (finished 2026-12-22 02:51 UTC).*
+*Trim figures, extracted core, printed by the trim bench of `signoff run signoff/weytail.toml` (finished 2026-12-22 03:16 UTC).*
 
 ## Layout
 
 The canceller with its trim array is drawn by one Magic script. It occupies
 37,385 um2 with 997 fF of extracted wiring
-capacitance, and it passes DRC, LVS (84 devices and 10 ports match) and extraction in `signoff run signoff/weytail_canceller.toml` (finished 2026-12-22 02:53 UTC).
+capacitance, and it passes DRC, LVS (84 devices and 10 ports match) and extraction in `signoff run signoff/weytail_canceller.toml` (finished 2026-12-22 03:17 UTC).
 
 ![The drawn canceller](plots/canceller_layout.png)
 
 *The drawn canceller, layout, drawn by `make layout-plot` and committed 2026-12-22 01:17 UTC.*
+
+## Power-up
+
+The supply ramps from zero to vdd in 1 us at code 4. The settling times are the last exit of each trace
+from a 1 mV band around its working value, counted from the start of the ramp. The gain is the peak of a
+25 fC hit at each time in % of a hit at 390 us, when every node has settled. The channel gives no pulse
+until its preamps have started, about 10 us after the ramp at typ and 20 us at slow.
+
+![Gain after power-up](plots/datasheet_powerup.png)
+
+*Gain after power-up, extracted core, `signoff sim benches/records.toml powerup powerup_gain --corner typ,slow -j 2` (finished 2026-12-22 03:12 UTC).*
+
+| Corner | Output CM (us) | Differential output (us) | integrator_a gates (us) | Gain within 1% from (us) |
+|---|---|---|---|---|
+| typ | 2.514 | 1.016 | 119.5 | 15 |
+| slow | 3.524 | 1.154 | 188.5 | 35 |
+
+*Power-up figures, extracted core, printed by the powerup and powerup_gain benches of `signoff sim benches/records.toml powerup powerup_gain --corner typ,slow -j 2` (finished 2026-12-22 03:12 UTC).*
 
 ## Model
 
@@ -213,15 +233,15 @@ code. Each cell of the table gives the model's figure, then the transistors'.
 
 ![Model against transistors](plots/datasheet_model.png)
 
-*Model against transistors, model against the extracted core, model bench of `signoff run signoff/weytail.toml` (finished 2026-12-22 02:51 UTC).*
+*Model against transistors, model against the extracted core, model bench of `signoff run signoff/weytail.toml` (finished 2026-12-22 03:16 UTC).*
 
 | Corner | Code | Peak (mV) | Peak error (%) | Peaking time (ns) | Residual (%) | Undershoot (mV) |
 |---|---|---|---|---|---|---|
 | typ | 4 | 84.16 / 82.94 | 1.47 | 9.538 / 9.531 | -0.542 / -0.522 | 3.7 / 4.37 |
 | slow | 0 | 91.86 / 89.46 | 2.68 | 11.24 / 11.25 | -0.927 / -0.962 | 2.66 / 2.78 |
-| fast | 7 | 73.15 / 72.72 | 0.588 | 7.972 / 7.941 | -0.00778 / 0.0229 | 5.09 / 6.11 |
+| fast | 7 | 73.15 / 72.72 | 0.584 | 7.972 / 7.941 | -0.00778 / 0.0229 | 5.09 / 6.11 |
 
-*Model figures, model against the extracted core, printed by the model bench of `signoff run signoff/weytail.toml` (finished 2026-12-22 02:51 UTC).*
+*Model figures, model against the extracted core, printed by the model bench of `signoff run signoff/weytail.toml` (finished 2026-12-22 03:16 UTC).*
 
 The restorer's undershoot at 2 fC, inside its zone, in % of the peak, and at 60 fC, where it slews, in mV.
 Each cell gives the model (model bench) and then the transistors (residual bench, code 4), and the model
@@ -233,7 +253,7 @@ runs at the searched code.
 | slow | 27.1 / 26.5 | 3.26 / 3.97 |
 | fast | 31.4 / 35 | 6.32 / 7.66 |
 
-*Model and extracted core, model and residual benches of `signoff run signoff/weytail.toml` (finished 2026-12-22 02:51 UTC).*
+*Model and extracted core, model and residual benches of `signoff run signoff/weytail.toml` (finished 2026-12-22 03:16 UTC).*
 
 The model's parameters at each corner, fitted by the model bench to the block responses in the channel
 at the searched code, with the worst error of each fit in its band in %.
@@ -271,7 +291,7 @@ at the searched code, with the worst error of each fit in its band in %.
 | fit_restorer_pct | 3.16 | 3.33 | 3.05 |
 | fit_loop_pct | 10.3 | 8.02 | 13.4 |
 
-*Fitted on the extracted core, model bench of `signoff run signoff/weytail.toml` (finished 2026-12-22 02:51 UTC).*
+*Fitted on the extracted core, model bench of `signoff run signoff/weytail.toml` (finished 2026-12-22 03:16 UTC).*
 
 ## Rate
 
@@ -283,12 +303,12 @@ own gain at 25 fC.
 
 ![Baseline under a hit train](plots/datasheet_rate.png)
 
-*Baseline under a hit train, model, rate bench of `signoff run signoff/weytail.toml` (finished 2026-12-22 02:51 UTC).*
+*Baseline under a hit train, model, rate bench of `signoff run signoff/weytail.toml` (finished 2026-12-22 03:16 UTC).*
 
-| Corner | Rate (MHz) | Hits | Mean baseline shift (fC) | Spread (fC) |
+| Corner | Rate (MHz) | Hits | Mean baseline shift, magnitude (fC) | Spread, rms (fC) |
 |---|---|---|---|---|
 | typ | 1.946 | 1000 | 0.007305 | 0.04468 |
 | slow | 1.946 | 1000 | 0.01394 | 0.07076 |
 | fast | 1.946 | 1000 | 0.002827 | 0.006201 |
 
-*Rate figures, model, printed by the rate bench of `signoff run signoff/weytail.toml` (finished 2026-12-22 02:51 UTC).*
+*Rate figures, model, printed by the rate bench of `signoff run signoff/weytail.toml` (finished 2026-12-22 03:16 UTC).*

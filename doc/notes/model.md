@@ -47,14 +47,14 @@ integrator_b_zero.
 
 ## Results
 
-Figures from `signoff run signoff/weytail.toml` of 2026-12-22, 02:44 to 02:52 UTC, with the canceller
+Figures from `signoff run signoff/weytail.toml` of 2026-12-22, 03:10 to 03:16 UTC, with the canceller
 extracted. Each cell gives the model, then the transistor channel at the same code (model bench; the
 undershoot at 2 and 60 fC of the transistors comes from the residual bench at code 4).
 
 | Figure | typ (code 4) | slow (code 0) | fast (code 7) |
 |---|---|---|---|
 | Peak at 25 fC | 84.16 / 82.94 mV | 91.86 / 89.46 mV | 73.15 / 72.72 mV |
-| Peak error (model_agreement, at most 5%) | 1.47% | 2.68% | 0.59% |
+| Peak error (model_agreement, at most 5%) | 1.47% | 2.68% | 0.58% |
 | Peaking time | 9.54 / 9.53 ns | 11.24 / 11.25 ns | 7.97 / 7.94 ns |
 | Residual 100 ns after the peak | -0.54 / -0.52% | -0.93 / -0.96% | -0.01 / 0.02% |
 | Undershoot at 25 fC | 3.70 / 4.37 mV | 2.66 / 2.78 mV | 5.09 / 6.11 mV |

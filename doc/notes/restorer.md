@@ -64,7 +64,7 @@ was lowered, so they drive the restorer 50 to 100 mV higher than the channel doe
 at typ, slow and fast with the canceller extracted). The restorer_zone row therefore reads the zone in the
 channel itself (the blocks bench, weytail/blocks.py): a source on the main pair's plus gate ramps the input
 by +-20 mV while `ci` is held at `vr`, and the current limit is half the transconductor's swing between -40
-and +40 mV of output. Those figures come from `signoff run signoff/weytail.toml` of 2026-12-22, 02:44 UTC.
+and +40 mV of output. Those figures come from `signoff run signoff/weytail.toml` of 2026-12-22, 03:10 UTC.
 The other rows of the table above keep the older input level.
 
 The range is set by the sum of the sink currents, so it follows the reference current. With 7 uA into `ib` and the inputs at 0.24 V (what the channel gives the restorer at slow), restorer_range reads 44 mV at slow (the previous restorer read 13 mV there). With 7 and 14 uA at typ it reads 52 and 63.5 mV.
