@@ -17,7 +17,7 @@ from . import blocks, measure, model, trim
 
 RATE = 2e6
 MOST_PROBABLE = 10e-15
-WIDTH = 2e-15  # Landau scale; the tail passes 60 fC for about one hit in 25
+WIDTH = 2e-15  # Landau scale; before the cut below, one hit in 36 passes 60 fC
 LARGEST = 120e-15  # twice the specified range; the model's stages do not saturate, so larger draws are redrawn
 LANDAU_MODE = -0.22278  # mode of the standard Landau density
 HIT_TRAIN_SEED = 20261222
