@@ -109,8 +109,9 @@ that judges every figure against the specification's table. Only a last line of 
 signoff/pending, which CI prints.
 
 CI (.ci/run) checks for the tools, installs the Python packages, runs `make test` and prints
-signoff/pending. On this 8-core machine a clean clone's .ci/run with an empty HOME took 328 s on
-2026-12-22, of which `make test` took 326 s (the spec check of signoff/weytail.toml 208 s). One 400 ns
+signoff/pending. On this 8-core machine a clean clone's .ci/run with an empty HOME took 464 s on
+2026-12-22 at 03:19 UTC, of which `make test` took 463 s (the spec check of signoff/weytail.toml 353 s,
+where the trim, model and rate benches each run the trim search of eight channel transients). One 400 ns
 channel transient (the pulse bench) takes about 8 s on one thread, and signoff runs the corners and samples
 in parallel, so a 2-core machine should take about four times as long.
 
